@@ -2,18 +2,26 @@ CORNER ?= tt
 BENCH ?= ac
 CONFIG ?= signoff/tia.toml
 
-.PHONY: all sim run test check tables clean
+.PHONY: all logic sim whole run test check tables clean
 
-all:
+all: logic
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+whole: all
+	signoff sim $(CONFIG) whole --corner tt
 
 run: all
 	signoff run $(CONFIG)
 
 test:
 	python3 -m pytest -q tests
+	$(MAKE) -C rtl smoke
 
 check: all test
 	status=0; signoff run $(CONFIG) || status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

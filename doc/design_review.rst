@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the
+specification and the plan. Each finding below is a failing case that was
+worked on paper, with its severity, the fix taken into the design, and the
+bench or run that shows it closed or still open. A second reading of the plan
+(S1 to S3) came later and was checked against the first-cut circuit.
+
+"Covered by" names the bench of ``signoff/tia.toml`` and its printed figure.
+Figures are from the schematic with estimated wire loads. The status of every
+row at every corner is in the signoff report, and rows still open are listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R01
+     - serious
+     - With equal buffer resistors the buffer gains -A/(A+2), 1.1 dB low, and
+       RF1 is lowest at res low and -40 °C, so the transimpedance falls to
+       62.9 to 63.8 dBΩ.
+     - Buffer feedback resistor about 1.15 times its input resistor. RF1 sized
+       through the whole chain at res low and -40 °C.
+     - ac (``zt_dbohm``, ``buffer_gain_db``) at every corner; the crossing run
+       at res low and -40 °C is still open
+   * - R02
+     - serious
+     - A main loop gain near 28 puts the crossover near 3 GHz, among the
+       inverter poles, for 0 to 30° of margin.
+     - Loop gain near 10, crossover near 0.9 GHz.
+     - loop (``pm_off_deg``)
+   * - R03
+     - serious
+     - The active loop has a gain of A1 A2, not 1, and the clamp moves the
+       input pole into the GHz range. A probe at fb alone hides poles inside
+       the active loop.
+     - The active inverter carries its own dominant pole. Margin measured at
+       the first-stage gate over a fine DC sweep, and at the clamp.
+     - loop (``pm_on_deg``, ``pm_active_deg``), pulse at every corner
+   * - R04
+     - serious
+     - A 4.0 mV step spans only 42 mV at -40 °C.
+     - Step of 4.4 mV at 27 °C, units with matched drain voltage.
+     - dac (``span_up_mv``, ``span_down_mv``) at ss_cold
+   * - R05
+     - serious
+     - The reference noise adds coherently over every DAC unit, 90 to 130 nA
+       at code 0 or 31, while a noise run at code 16 sees none of it.
+     - Bias lines filtered at the DAC. Noise run at codes 0, 16 and 31.
+     - noise (``in_rms_na``, worst of the three codes)
+   * - R06
+     - serious
+     - Buffer resistors of 5 kΩ alone give 121 nA at ff_hot.
+     - Buffer resistors near 1.2 kΩ, buffer current 1.5 mA.
+     - noise, output taken at vout
+   * - R07
+     - serious
+     - The buffer loop closes inside its cell, so its margin cannot be
+       measured.
+     - Summing node brought out as vg and vf and joined in the level above.
+     - loop (``pm_buffer_deg``)
+   * - R08
+     - serious
+     - A plain offset-binary split moves 31 units between codes 15 and 16.
+     - Sign-magnitude decode, one unit per step, vbp mirrored from the vbn
+       branch.
+     - dac (steps 15 to 16 and 16 to 17), calibrate
+   * - R09
+     - serious
+     - A pulse with pw = 5 ns is 6 ns at half height, so limiting widens the
+       output past 6.5 ns by construction.
+     - Input 5 ns at half height (4 ns flat, 1 ns edges), width taken at half
+       the limited swing.
+     - pulse (``width_ns``)
+   * - R10
+     - serious
+     - The headers follow en at once while the logic sees it 20 to 40 ns later,
+       so bits can be decided on a dying or restarting amplifier.
+     - Search-valid flag cleared asynchronously by en low, released
+       synchronously, gating samples and done. An aborted search stays
+       pending.
+     - Icarus smoke run (``make -C rtl smoke``), cases with en falling during
+       a search
+   * - R11
+     - minor
+     - cal_req while en is low resets the code and the request is lost.
+     - Request latched, search starts 16 cycles after en rises.
+     - Icarus smoke run
+   * - R12
+     - minor
+     - There is no power-up reset, and a synchronised cal_req needs the clock.
+     - cal_req is an asynchronous reset with synchronous release.
+     - Icarus smoke run, reset with the clock stopped
+   * - R13
+     - minor
+     - cmp decays to mid-rail into always-on logic while the comparator is off.
+     - Pull-down on cmp from en_b in the always-on domain.
+     - enable (``pd_current_ua``)
+   * - R14
+     - minor
+     - A start-up device that never releases still passes the start-up time.
+     - The startup bench prints the settled current and the start-up device's
+       current.
+     - startup
+   * - R15
+     - minor
+     - d_cosim draws no supply current, and a running clock costs about 14 µA
+       in power-down.
+     - SAR registers clocked only while a request is pending or a search runs.
+     - Icarus smoke run; the logic's leakage estimate waits for the flow
+   * - R16
+     - minor
+     - Bandwidth is lowest at ss, 85 °C and res high, not at ss_cold.
+     - Bandwidth budget carried at that crossing.
+     - crossing run of ac, still open
+   * - R17
+     - minor
+     - The buffer's pull-down has no gate drive while its supply is off.
+     - en_b comes from tia_power in the always-on domain.
+     - enable
+   * - R18
+     - minor
+     - m= shares one mismatch draw and overstates the raw offset.
+     - Repeated instances or single wide devices, no m= anywhere.
+     - calibrate; netlists read for m= by the before-stop check
+   * - R19
+     - minor
+     - A start-up time on a slow ramp has no time reference.
+     - Counted from the end of the ramp.
+     - startup
+   * - R20
+     - minor
+     - The CI time sums were wrong and left out the logic flow.
+     - Corrected.
+     - wall time of the CI run, recorded in the README
+   * - R21
+     - minor
+     - A PTAT step cannot be about 3 mV at every temperature.
+     - None in the first cut, because the ±45 mV span binds. The step is
+       printed at every corner.
+     - dac (``step_mv``)
+   * - R22
+     - minor
+     - v2 cannot swing to the rail in limiting, because RF3 ties it to vo.
+     - The active path is driven by what inv2 sources into RF3.
+     - pulse
+   * - S1
+     - serious
+     - After a long power-down the filtered DAC bias lines start fully
+       discharged, and at code 0 and ss_cold they need about 145 ns on top of
+       80 ns for headers and start-up, past the 200 ns enable limit. A short
+       power-down in the bench hides it.
+     - See the bias notes below.
+     - startup and enable
+   * - S2
+     - serious
+     - A 10 ns drop of en between two clock edges aborts a search, but the
+       synchroniser never samples the low, so the restarted search skips the
+       320 ns settling wait.
+     - en synchroniser and wait counter cleared asynchronously by en low.
+     - Icarus smoke run
+   * - S3
+     - serious
+     - en falling at the edge that ends a search can leave done low with no
+       request pending.
+     - Last bit captured one cycle before done, the valid flag gates only done
+       at completion, pending derived from done, other search state cleared at
+       each start.
+     - Icarus smoke run

@@ -1,0 +1,118 @@
+`timescale 1ns / 1ps
+
+module tia_cal (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cal_req,
+    input  logic       cmp,
+    output logic [4:0] trim,
+    output logic       done,
+    output logic [3:0] pos,
+    output logic [3:0] neg,
+    output logic       negfix,
+    output logic       cmp_clk
+);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SETTLE,
+    DECIDE,
+    FINISH
+  } state_t;
+
+  logic [1:0] request_sync;
+  logic       reset;
+  logic       sar_enable;
+  logic       sar_clk;
+  logic       clear;
+  logic [1:0] en_sync;
+  logic [3:0] wait_count;
+  logic       valid;
+  state_t     state;
+  logic [2:0] index;
+  logic [4:0] code;
+  logic       compare_enable;
+
+  // request reset, asserted with cal_req, released on the clock
+  always_ff @(posedge clk or posedge cal_req)
+    if (cal_req) request_sync <= 2'b00;
+    else request_sync <= {request_sync[0], 1'b1};
+
+  assign reset = ~request_sync[1];
+
+  // register clock gate, open while a request is pending
+  // reset forces the latch open, since with the clock stopped high it would
+  // otherwise keep its power-up value.
+  always_latch
+    if (reset) sar_enable <= 1'b1;
+    else if (!clk) sar_enable <= ~done;
+
+  assign sar_clk = clk & sar_enable;
+
+  // enable synchroniser and settling wait
+  // en low clears both at once, so a drop shorter than a clock period
+  // still restarts the full wait.
+  assign clear = ~en | reset;
+
+  always_ff @(posedge sar_clk or posedge clear)
+    if (clear) begin
+      en_sync    <= 2'b00;
+      wait_count <= 4'd0;
+      valid      <= 1'b0;
+    end else begin
+      en_sync <= {en_sync[0], 1'b1};
+      if (en_sync[1] && !valid) wait_count <= wait_count + 4'd1;
+      if (wait_count == 4'd15) valid <= 1'b1;
+    end
+
+  // search, two cycles a bit, msb first
+  always_ff @(posedge sar_clk or posedge reset)
+    if (reset) begin
+      state <= IDLE;
+      index <= 3'd4;
+      code  <= 5'd16;
+    end else if (!valid) begin
+      state <= IDLE;
+    end else begin
+      case (state)
+        IDLE:
+        if (!done) begin
+          state <= SETTLE;
+          index <= 3'd4;
+          code  <= 5'd16;
+        end
+        SETTLE: state <= DECIDE;
+        DECIDE: begin
+          code[index] <= cmp;
+          if (index == 3'd0) state <= FINISH;
+          else begin
+            index <= index - 3'd1;
+            code[index-3'd1] <= 1'b1;
+            state <= SETTLE;
+          end
+        end
+        default: state <= IDLE;
+      endcase
+    end
+
+  // completion
+  // the last bit is taken a cycle earlier, so a late en drop can only
+  // withhold done, and the request stays pending.
+  always_ff @(posedge sar_clk or posedge reset)
+    if (reset) done <= 1'b0;
+    else if (valid && state == FINISH) done <= 1'b1;
+
+  // comparator clock gate, evaluate in the first half of a decision cycle
+  always_latch
+    if (reset) compare_enable <= 1'b0;
+    else if (!clk) compare_enable <= valid && state == SETTLE;
+
+  assign cmp_clk = clk & compare_enable;
+
+  // sign-magnitude decode
+  assign trim   = code;
+  assign negfix = ~code[4];
+  assign pos    = code[4] ? code[3:0] : 4'd0;
+  assign neg    = code[4] ? 4'd0 : ~code[3:0];
+
+endmodule
