@@ -26,16 +26,21 @@ in ``signoff/pending``.
      - With equal buffer resistors the buffer gains -A/(A+2), 1.1 dB low, and
        RF1 is lowest at res low and -40 °C, so the transimpedance falls to
        62.9 to 63.8 dBΩ.
-     - Buffer feedback resistor about 1.15 times its input resistor. RF1 sized
-       through the whole chain at res low and -40 °C.
-     - ac (``zt_dbohm``, ``buffer_gain_db``) at every corner; the crossing run
-       at res low and -40 °C is still open
+     - Buffer feedback resistor 1.83 times its input resistor, because at
+       ss_cold the buffer's inverter gain is far below the plan's, and 1.15
+       lost 3 dB there. RF1 of 2.58 kΩ.
+     - ac (``zt_dbohm``, ``buffer_gain_db``) at every corner. A scratch run at
+       ss, res low and -40 °C gave 64.3 dBΩ; the crossing is not yet a kept
+       run
    * - R02
      - serious
      - A main loop gain near 28 puts the crossover near 3 GHz, among the
        inverter poles, for 0 to 30° of margin.
-     - Loop gain near 10, crossover near 0.9 GHz.
-     - loop (``pm_off_deg``)
+     - Simulation overrode the plan. The loop gain scales with gm2 RF3 and
+       spreads by 15 dB over the corners (27.5 dB at tt, 12.6 dB at ss_cold),
+       so a gain near 10 everywhere is not possible with inverters. A 53 fF
+       capacitor across RF1 adds a zero near 1.2 GHz instead.
+     - loop (``pm_off_deg``, ``pm_on_deg``)
    * - R03
      - serious
      - The active loop has a gain of A1 A2, not 1, and the clamp moves the
@@ -47,7 +52,9 @@ in ``signoff/pending``.
    * - R04
      - serious
      - A 4.0 mV step spans only 42 mV at -40 °C.
-     - Step of 4.4 mV at 27 °C, units with matched drain voltage.
+     - Step of 4.8 mV at 27 °C rather than 4.4 mV, because the amplifier's
+       gain also falls at ss_cold. Repeated unit devices, drains held near one
+       voltage whichever way a unit is steered.
      - dac (``span_up_mv``, ``span_down_mv``) at ss_cold
    * - R05
      - serious
@@ -157,8 +164,13 @@ in ``signoff/pending``.
        discharged, and at code 0 and ss_cold they need about 145 ns on top of
        80 ns for headers and start-up, past the 200 ns enable limit. A short
        power-down in the bench hides it.
-     - See the bias notes below.
-     - startup and enable
+     - Both filter lines are discharged while en_b is high, and vddr is
+       discharged too, so every enable starts from one state. The vbp filter
+       is bypassed during a start window timed from the reference current.
+       The vbn filter is made fast (pole near 12 MHz), because no switch
+       conducts near 1 V at ss and 1.62 V.
+     - startup (from the discharged state), enable (``start_vbn_mv`` and
+       ``start_vbp_mv`` against the state after a long power-down)
    * - S2
      - serious
      - A 10 ns drop of en between two clock edges aborts a search, but the

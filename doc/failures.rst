@@ -45,3 +45,75 @@ Reference filter loading the core
 Ringing of an ideal bench source
    Trapezoidal ringing on the current of an ideal source made a DAC current
    look wrong for 700 ns. The DAC bench now feeds its sources through 200 Ω.
+
+Amplifier core and buffer
+-------------------------
+
+Inverters starved at ss_cold
+   At ss, 1.62 V and -40 °C the inverters carry 1/16 to 1/27 of their
+   typical current, and a pfet at a gate drive of 0.81 V is below threshold.
+   The pfets are now drawn as 1 µm fingers, which carry about three times the
+   current of wide fingers there, and every stage is sized at ss_cold.
+
+Main loop turned positive at ss_cold
+   With RF3 at 160 Ω the third stage's gm fell below 1/RF3 at ss_cold, so the
+   stage passed v2 straight through RF3 to vo and the loop sign flipped. RF3
+   is now 620 Ω with a 2 mA third stage.
+
+Phase margin of 19 to 49° at tt
+   The loop gain scales with gm2 RF3 and spreads by 15 dB between tt and
+   ss_cold, so enough gain at ss_cold left tt unstable. A 53 fF MIM capacitor
+   across RF1 adds a zero near 1.2 GHz.
+
+Margin with the clamp starting to conduct at ss
+   With a DC input of 100 to 200 µA, RF3 carries about four times the input
+   current and biases inv2 and inv3 away from their trip points, and the
+   margin fell to 41 to 44°. RF3 of 620 Ω, RF1 of 2.58 kΩ and the capacitor
+   across RF1 restored it.
+
+Active inverter with an RC load
+   A 10 kΩ and 450 fF pole in the active inverter let va rise with the clamp
+   current, so x reached 2.1 V and the 1.5 mA pulse came out 7.0 to 7.8 ns
+   wide. The active inverter is now a driver with a diode-connected load of
+   the same size and a faster input pole.
+
+Balanced active inverter with no loop gain
+   With a balanced active inverter, inv1 saturates once the clamp conducts
+   and the pulse at ss_cold was 6.6 to 6.8 ns wide. A pfet-to-nfet ratio of
+   1.125 makes va rest 30 to 110 mV below vin, so the clamp takes over sooner.
+
+Buffer gain low at ss_cold
+   With a resistor ratio of 1.15 the buffer lost 3 dB at ss_cold, where its
+   inverter gain is lowest. The ratio is now 1.83 with 2 mA, so the buffer
+   gains -1.4 at tt.
+
+Margins at the fast crossings
+   With a 130 MHz pole in the active path, the main and active loops had 42
+   to 45° at ff with -40 °C and at ff with res high. A 170 fF capacitor moves
+   the pole to 110 MHz.
+
+Calibration logic, power switches and top level
+-----------------------------------------------
+
+Floating vddr after a short power-down
+   After 0.5 to 1 µs of power-down, vddr floated at 0.45 to 0.75 V and left
+   vbp up to 0.55 V away from its state after a long power-down, so the
+   enable bench read 94 ns where a long power-down gives 127 ns. An nfet now
+   discharges vddr from en_b, so every enable starts from the same state.
+
+Comparator kickback
+   At the rising cmp_clk edge vo and vrep dip by about 50 mV, and vo - vrep
+   swings by +24 mV for about 100 ps while the latch decides, so trial bits
+   were kept at vo - vrep of -14 and -20 mV. Standalone with stiff inputs the
+   comparator trips within ±3 mV. Driving cmp_clk from a buf_1 cut the swing
+   to +13 mV.
+
+One analysis a deck with d_cosim
+   A second analysis in one ngspice session leaves d_cosim with no ports
+   ("mismatched XSPICE/co-simulator input counts: 4/0"). Decks with the logic
+   run one transient only, never alterparam or reset.
+
+Unknown checks in the Icarus smoke bench
+   In Icarus 13, ``$isunknown`` on a concatenation inside automatic tasks gave
+   inconsistent results. The smoke bench checks unknown bits with a reduction
+   XOR compared with ``1'bx``.
