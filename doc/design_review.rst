@@ -48,7 +48,10 @@ in ``signoff/pending``.
        the active loop.
      - The active inverter carries its own dominant pole. Margin measured at
        the first-stage gate over a fine DC sweep, and at the clamp.
-     - loop (``pm_on_deg``, ``pm_active_deg``), pulse at every corner
+     - loop (``pm_on_deg``, ``pm_active_deg``), pulse at every corner. At
+       ss_cold the active loop stays below unity gain wherever the clamp
+       conducts (largest gain -18.7 dB), so it has no crossover. The loop
+       bench then prints 180° with ``active_gain_max_db`` beside it
    * - R04
      - serious
      - A 4.0 mV step spans only 42 mV at -40 °C.
@@ -93,18 +96,17 @@ in ``signoff/pending``.
      - Search-valid flag cleared asynchronously by en low, released
        synchronously, gating samples and done. An aborted search stays
        pending.
-     - Icarus smoke run (``make -C rtl smoke``), cases with en falling during
-       a search
+     - smoke (``smoke_failures``), cases with en falling during a search
    * - R11
      - minor
      - cal_req while en is low resets the code and the request is lost.
      - Request latched, search starts 16 cycles after en rises.
-     - Icarus smoke run
+     - smoke (``smoke_failures``), a request while disabled
    * - R12
      - minor
      - There is no power-up reset, and a synchronised cal_req needs the clock.
      - cal_req is an asynchronous reset with synchronous release.
-     - Icarus smoke run, reset with the clock stopped
+     - smoke (``smoke_failures``), reset with the clock stopped
    * - R13
      - minor
      - cmp decays to mid-rail into always-on logic while the comparator is off.
@@ -121,7 +123,8 @@ in ``signoff/pending``.
      - d_cosim draws no supply current, and a running clock costs about 14 µA
        in power-down.
      - SAR registers clocked only while a request is pending or a search runs.
-     - Icarus smoke run; the logic's leakage estimate waits for the flow
+     - smoke (``smoke_failures``), code held with no register clock while en
+       toggles. The logic's leakage estimate waits for the flow
    * - R16
      - minor
      - Bandwidth is lowest at ss, 85 °C and res high, not at ss_cold.
@@ -169,15 +172,18 @@ in ``signoff/pending``.
        is bypassed during a start window timed from the reference current.
        The vbn filter is made fast (pole near 12 MHz), because no switch
        conducts near 1 V at ss and 1.62 V.
-     - startup (from the discharged state), enable (``start_vbn_mv`` and
-       ``start_vbp_mv`` against the state after a long power-down)
+     - startup (from the discharged state), enable (``settle_ns``, and the rows
+       of the project's own ``enable_start_vbn_mv`` and ``enable_start_vbp_mv``,
+       which hold the lines at each enable to their state after a long
+       power-down)
    * - S2
      - serious
      - A 10 ns drop of en between two clock edges aborts a search, but the
        synchroniser never samples the low, so the restarted search skips the
        320 ns settling wait.
      - en synchroniser and wait counter cleared asynchronously by en low.
-     - Icarus smoke run
+     - smoke (``smoke_failures``, a row of the project's own), 10 ns drops
+       of en between two edges
    * - S3
      - serious
      - en falling at the edge that ends a search can leave done low with no
@@ -185,4 +191,44 @@ in ``signoff/pending``.
      - Last bit captured one cycle before done, the valid flag gates only done
        at completion, pending derived from done, other search state cleared at
        each start.
-     - Icarus smoke run
+     - smoke (``smoke_failures``), en falling before the edge that ends the
+       last decision and before the finish cycle
+
+Departures from the plan
+------------------------
+
+Simulation of the first cut overrode the plan in the places below. Each was
+found in ``signoff sim`` runs of the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Plan
+     - Simulated design and reason
+     - Bench
+   * - Main loop gain near 10 at every corner
+     - 27.5 dB at tt and 12.6 dB at ss_cold. The inverters starve at ss,
+       1.62 V and -40 °C, so every stage is sized there, and a 53 fF capacitor
+       across RF1 holds the margin at tt and ff_hot.
+     - loop, ac
+   * - Buffer resistor ratio near 1.15
+     - 1.83, with a buffer gain of -1.4 at tt, so the transimpedance holds at
+       ss_cold.
+     - ac (``buffer_gain_db``)
+   * - DAC step of 4.4 mV at 27 °C
+     - 4.8 mV, so the span holds 45 mV at ss_cold, where the loop gain is
+       lowest.
+     - dac
+   * - Bias 20 µA, DAC up to 35 µA
+     - Bias 78 µA and DAC 62 µA at tt, both steady, because off units are
+       steered to a dump node and each bias line carries 32 µA.
+     - enable (``power_mw``)
+   * - Comparator 50 µA during a search
+     - 30 µA at tt, of which 22 µA is the steady preamplifier added against
+       kickback.
+     - calibrate
+   * - Core 5.6 mA
+     - 4.9 mA at tt and 13.8 mA at ff_hot. Active power is 11.9 mW at tt
+       against the 20 mW limit, which holds at tt alone.
+     - enable

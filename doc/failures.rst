@@ -101,12 +101,25 @@ Floating vddr after a short power-down
    enable bench read 94 ns where a long power-down gives 127 ns. An nfet now
    discharges vddr from en_b, so every enable starts from the same state.
 
-Comparator kickback
-   At the rising cmp_clk edge vo and vrep dip by about 50 mV, and vo - vrep
-   swings by +24 mV for about 100 ps while the latch decides, so trial bits
-   were kept at vo - vrep of -14 and -20 mV. Standalone with stiff inputs the
-   comparator trips within ±3 mV. Driving cmp_clk from a buf_1 cut the swing
-   to +13 mV.
+Comparator kickback onto unequal impedances
+   The StrongARM input pair sat directly on vo and on vrep, and the replica's
+   diode-connected output is several times softer than vo. At the rising
+   cmp_clk edge vrep dipped by about 41 mV and vo by about 15 mV, so the
+   comparator tripped at vo - vrep of -16.6 mV in place, while standalone with
+   stiff inputs it trips within ±3 mV. The calibrated offset reached 18.3 mV
+   at ff_hot. A resistor-loaded preamplifier with a steady current now sits
+   ahead of the latch, and its gates take no switched charge.
+
+Comparator hysteresis behind the preamplifier
+   With the preamplifier and a strong tail switch, the StrongARM pair entered
+   triode within 150 ps at the preamplifier's 1.6 V output level, so the
+   decision fell to the latch, whose load depends on the previous state of
+   the set-reset latch. That gave about ±1.5 mV of hysteresis. A weak tail
+   (2/0.5) removed it. Rising and falling ramps now agree within 1 mV.
+
+pfet diode loads in the preamplifier
+   pfet diode loads gave a preamplifier gain of only 1.5, and the output level
+   fell to 0.43 V at ss_cold. Resistor loads replaced them.
 
 One analysis a deck with d_cosim
    A second analysis in one ngspice session leaves d_cosim with no ports

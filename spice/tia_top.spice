@@ -30,7 +30,6 @@ xneg2 neg2_l vss vss vdd vdd neg2 sky130_fd_sc_hd__buf_2
 xneg1 neg1_l vss vss vdd vdd neg1 sky130_fd_sc_hd__buf_2
 xneg0 neg0_l vss vss vdd vdd neg0 sky130_fd_sc_hd__buf_2
 xnegfix negfix_l vss vss vdd vdd negfix sky130_fd_sc_hd__buf_2
-* the slow edge of a buf_1 roughly halves the kickback of the comparator onto vo and vrep
 xcmp_clk cmp_clk_l vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
 xtrim4 trim4_l vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
 xtrim3 trim3_l vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
