@@ -55,7 +55,7 @@ in ``signoff/pending``.
    * - R04
      - serious
      - A 4.0 mV step spans only 42 mV at -40 °C.
-     - Step of 4.8 mV at 27 °C rather than 4.4 mV, because the amplifier's
+     - Step of 5.0 mV at 27 °C rather than 4.4 mV, because the amplifier's
        gain also falls at ss_cold. Repeated unit devices, drains held near one
        voltage whichever way a unit is steered.
      - dac (``span_up_mv``, ``span_down_mv``) at ss_cold
@@ -217,12 +217,12 @@ found in ``signoff sim`` runs of the benches named, on the schematic.
        ss_cold.
      - ac (``buffer_gain_db``)
    * - DAC step of 4.4 mV at 27 °C
-     - 4.8 mV, so the span holds 45 mV at ss_cold, where the loop gain is
+     - 5.0 mV, so the span holds 45 mV at ss_cold, where the loop gain is
        lowest.
      - dac
    * - Bias 20 µA, DAC up to 35 µA
-     - Bias 78 µA and DAC 62 µA at tt, both steady, because off units are
-       steered to a dump node and each bias line carries 32 µA.
+     - Bias 87 µA and DAC 63 µA at tt, both steady, because off units are
+       steered to a dump node and each bias line carries 33 µA.
      - enable (``power_mw``)
    * - Comparator 50 µA during a search
      - 30 µA at tt, of which 22 µA is the steady preamplifier added against

@@ -130,3 +130,18 @@ Unknown checks in the Icarus smoke bench
    In Icarus 13, ``$isunknown`` on a concatenation inside automatic tasks gave
    inconsistent results. The smoke bench checks unknown bits with a reduction
    XOR compared with ``1'bx``.
+
+Integration
+-----------
+
+DAC span at ss_cold after the core was resized
+   The core's final RF1 (2.58 kΩ) and its lower loop gain at ss_cold brought
+   the step at vo at ss_cold down to 2.9 mV, and the span above mid-code to
+   43.4 mV, under the 45 mV limit. R_B of the reference was shortened from 42
+   to 37 squares, which raises every unit by 13%. The span above mid-code is
+   now 48.7 mV at ss_cold.
+
+Offset limits that looked like a wrong unit
+   The bias lines start within microvolts of their state after a long
+   power-down, and signoff took such small figures in mV for a missing unit
+   prefix. The enable bench lists them in as_printed.
