@@ -2,7 +2,7 @@ CORNER ?= tt
 BENCH ?= ac
 CONFIG ?= signoff/tia.toml
 
-.PHONY: all logic sim whole run test check tables clean
+.PHONY: all logic sim corners whole run test check tables clean
 
 all: logic
 
@@ -12,6 +12,9 @@ logic:
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+corners: all
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
 
 whole: all
 	signoff sim $(CONFIG) whole --corner tt

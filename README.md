@@ -55,7 +55,7 @@ The tests (pytest of the project's own tools, the Icarus smoke run of the logic,
 
 CI runs `.ci/run`, which does exactly that. A whole run took 3 min 4 s of wall time on 8 cores (19.7 CPU minutes) for commit 041e834.
 
-`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 (lengths 0.15 to 1 µm at tt, ss and ff) into build/gmid.
+`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing, and `make corners BENCH=ac` runs it at tt, ss_cold and ff_hot in turn. `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 (lengths 0.15 to 1 µm at tt, ss and ff) into build/gmid.
 
 ## Ports of tia_top
 
