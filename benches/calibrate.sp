@@ -2,12 +2,6 @@ nought-echo calibration search on the whole circuit
 
 .include ../spice/tia_top.spice
 .include ../spice/tia_analog.spice
-.include ../spice/tia_power.spice
-.include ../spice/tia_core.spice
-.include ../spice/tia_buffer.spice
-.include ../spice/tia_bias.spice
-.include ../spice/tia_dac.spice
-.include ../spice/tia_comparator.spice
 
 .param vdd=1.8
 .param enable_time=60n
