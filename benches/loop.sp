@@ -49,6 +49,13 @@ set conducting = 0
 set without_on = ""
 set gain_active = -1000
 set pm_off = -1000
+set gain_off = -1000
+set cross_off = 0
+set gain_on = -1000
+set cross_on = 0
+set gain_buffer = -1000
+set cross_buffer = 0
+set cross_active = 0
 
 * dc input from 0 to 1.5 mA, in 5 uA steps from 150 to 500 uA where the clamp turns on, else 25 uA
 let ua = 0
@@ -99,6 +106,7 @@ while ua <= 1500
     let offset = 360*floor(phase[0]/360 + 0.5)
     let n = length(t)
     let margin = 1000
+    let crossing = 0
     let count = 0
     let j = 1
     while j < n
@@ -110,6 +118,7 @@ while ua <= 1500
           let count = count + 1
           if here < margin
             let margin = here
+            let crossing = real(frequency[k])*(real(frequency[j])/real(frequency[k]))^share
           end
         end
       end
@@ -120,8 +129,11 @@ while ua <= 1500
     let last = n - 1
     if tdb[last] > 0
       let margin = -1000
+      let crossing = real(frequency[last])
       let count = count + 1
     end
+    let gain_low = tdb[0]
+    let crossing_mhz = crossing/1e6
 
     * the active loop counts only where the clamp conducts
     let counted = 1
@@ -139,6 +151,8 @@ while ua <= 1500
         if count > 0
           set pm_off = $&margin
         end
+        set gain_off = $&gain_low
+        set cross_off = $&crossing_mhz
       end
       if count = 0
         set without_on = "$without_on $&ua"
@@ -151,6 +165,8 @@ while ua <= 1500
           set crossed_on = $&total
           if margin < $worst_on
             set worst_on = $&margin
+            set gain_on = $&gain_low
+            set cross_on = $&crossing_mhz
           end
         end
         if $index = 2
@@ -158,6 +174,7 @@ while ua <= 1500
           set crossed_active = $&total
           if margin < $worst_active
             set worst_active = $&margin
+            set cross_active = $&crossing_mhz
           end
         end
         if $index = 3
@@ -165,6 +182,8 @@ while ua <= 1500
           set crossed_buffer = $&total
           if margin < $worst_buffer
             set worst_buffer = $&margin
+            set gain_buffer = $&gain_low
+            set cross_buffer = $&crossing_mhz
           end
         end
       end
@@ -198,14 +217,20 @@ if $crossed_active = 0
 end
 
 echo pm_off_deg = $pm_off
+echo gain_off_1mhz_db = $gain_off
+echo crossover_off_mhz = $cross_off
 echo pm_on_deg = $worst_on
+echo gain_on_1mhz_db = $gain_on
+echo crossover_on_mhz = $cross_on
 echo on_points_crossing = $crossed_on
 echo on_inputs_without_crossing_ua: $without_on
 echo pm_active_deg = $worst_active
 echo active_points_conducting = $conducting
 echo active_points_crossing = $crossed_active
 echo active_gain_max_db = $gain_active
+echo crossover_active_mhz = $cross_active
 echo pm_buffer_deg = $worst_buffer
+echo crossover_buffer_mhz = $cross_buffer
 echo buffer_points_crossing = $crossed_buffer
 .endc
 .end
