@@ -1,6 +1,9 @@
 CORNER ?= tt
 BENCH ?= ac
 CONFIG ?= signoff/tia.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= .venv/bin/python
+CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 
 .PHONY: all logic sim corners whole run test check tables clean
 
@@ -14,7 +17,7 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 corners: all
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
 
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
@@ -23,14 +26,16 @@ run: all
 	signoff run $(CONFIG)
 
 test:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl smoke
 
+# every configuration runs, and any one that fails fails the check
 check: all test
-	status=0; signoff run $(CONFIG) || status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 tables:
-	python3 tools/gmid.py --out build/gmid
+	$(PYTHON) tools/gmid.py --out build/gmid
 
 clean:
 	rm -rf build

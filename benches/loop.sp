@@ -101,9 +101,11 @@ while ua <= 1500
     let t = -1/(1 - 1/(2*d + {$first}.vv + i($probe)))
 
     * unity crossings, with the phase taken from the sign of the loop gain at 1 MHz
+    * the phase at 1 MHz is brought into -270 to 90 deg, so a loop that is positive
+    * there sits near -180 deg and fails, on whichever side of 180 deg cph starts
     let tdb = db(t)
     let phase = 180/pi*cph(t)
-    let offset = 360*floor(phase[0]/360 + 0.5)
+    let offset = 360*floor((phase[0] + 270)/360)
     let n = length(t)
     let margin = 1000
     let crossing = 0
@@ -138,7 +140,7 @@ while ua <= 1500
     * the active loop counts only where the clamp conducts
     let counted = 1
     if $index = 2
-      let counted = $clamp_now > 1u
+      let counted = $clamp_now gt 1u
       let peak = vecmax(tdb)
       if counted
         if peak > $gain_active
