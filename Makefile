@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= .venv/bin/python
 CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 
-.PHONY: all logic sim corners whole run test check tables clean
+.PHONY: all logic sim corners whole run test check tables crossings mismatch clean
 
 all: logic
 
@@ -33,6 +33,12 @@ test:
 check: all test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+mismatch: all
+	$(PYTHON) tools/mismatch.py
 
 tables:
 	$(PYTHON) tools/gmid.py --out build/gmid
