@@ -1,6 +1,6 @@
 .subckt tia_bias vbn vbp en_b vddr vss
 
-* beta multiplier, 9 uA a branch
+* beta multiplier, 10 uA a branch
 * the pair sits at gm/id 22, so the current is n vt ln 8 / rb
 xn1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2_0 core_p core_n core_r vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -12,8 +12,8 @@ xn2_5 core_p core_n core_r vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.
 xn2_6 core_p core_n core_r vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2_7 core_p core_n core_r vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * rb is res_high_po like rf1, so the step at vo follows temperature alone
-* l=37 sets the step near 5.0 mV at 27 C, above 4.4 mV because the amplifier gain drops at ss and -40 C
-xrb core_r vss vss sky130_fd_pr__res_high_po_1p41 l=37
+* l=33 sets the step near 5.6 mV at 27 C, because the amplifier gain drops at ss, -40 C and res low
+xrb core_r vss vss sky130_fd_pr__res_high_po_1p41 l=33
 xp3 core_p core_p vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp4 core_n core_p vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -29,7 +29,7 @@ xstart core_n running vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 xstarting_n starting running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstarting_p starting running vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* sink line, 16 sink units at 33 uA
+* sink line, 16 sink units at 37 uA
 * xsink_switch copies the unit switch so the diode sees the unit drain voltage
 xsink_mirror_0 sink_diode core_p vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsink_mirror_1 sink_diode core_p vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -38,15 +38,18 @@ xsink_mirror_3 sink_diode core_p vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5
 xsink_switch sink_diode vddr sink_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsink_diode sink_drain sink_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=16
 
-* source line, 16 source units at 33 uA, copied from the sink line
+* source line, 16 source units at 37 uA, copied from the sink line
+* the diode and the units are lvt to keep xsource_copy saturated: a regular pfet diode
+* sits 1.3 V below vddr at ss, 1.62 V and -40 C, which left the source units 8% short
 xsource_copy source_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=16
 xsource_switch source_diode vss source_drain vddr sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xsource_diode source_drain source_diode vddr vddr sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=16
+xsource_diode source_drain source_diode vddr vddr sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=16
 
 * line filters
-* the sink line pole sits near 12 MHz for a fast start, the source line pole near 0.6 MHz
+* the sink line pole sits near 12 MHz for a fast start, the source line pole near 2 MHz
+* so vbp follows a slow supply ramp closely after the window has closed
 xfilter_n sink_diode vbn vss sky130_fd_pr__res_high_po_0p35 l=30
-xfilter_p source_diode vbp vss sky130_fd_pr__res_high_po_0p35 l=400
+xfilter_p source_diode vbp vss sky130_fd_pr__res_high_po_0p35 l=120
 xfilter_c vbp vddr sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * start window
@@ -58,10 +61,15 @@ xreset ramp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xhold ramp starting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbypass_n bypass ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbypass_p bypass ramp vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbypass_b_n bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbypass_b_p bypass_b bypass vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * source line bypass during the window
-* the sink line sits near 1 V, where no switch conducts at ss and 1.62 V, so its filter is kept fast instead
+* a transmission gate, because vbp wakes up at vddr, where the nfet alone stays off
+* the pfet is lvt, since near 0.9 V at ss and 1.62 V a regular pfet and the nfet both stay off
+* the sink line has no bypass, its filter is fast instead
 xbypass vbp bypass source_diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypass_pass vbp bypass_b source_diode vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * line discharge in power-down
 * vbp is shorted to vddr rather than to vss, so the source units wake up off
