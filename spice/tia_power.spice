@@ -25,7 +25,7 @@ xgate_n gate en_p vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.
 xheader_a vdda gate vdd vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.25 nf=36 ad=208.8 as=220.4 pd=10.44 ps=91.02
 * buffer, 2 mA at tt
 xheader_b vddb gate vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=10 ad=58 as=69.6 pd=2.9 ps=83.48
-* bias and dac, 140 uA at tt and 190 uA at ff_hot, under 10 mV
+* bias and dac, 170 uA at tt and 230 uA at ff_hot with code 31, 22 and 26 mV drop
 xheader_r vddr gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
 * comparator, sized for its evaluation peak
 xheader_c vddc gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
