@@ -49,15 +49,15 @@ Ringing of an ideal bench source
 Source units short at ss with resistors low
    At ss, 1.62 V and -40 °C the regular pfet source diode sat 1.31 V below
    vddr, which left 0.31 V across xsource_copy and pushed it into triode. The
-   source units came out 8% below the sink units (1.72 against 1.88 µA in a
-   signoff sim run of dac at ss_cold_rlow), and the span above mid-code was
-   43.5 mV. The source diode and the source units are now pfet_01v8_lvt of
-   the same size, which holds vbp 0.7 V above vss there and matches the two
-   halves within 1%.
+   source units came out 11% below the sink units (1.67 against 1.87 µA in a
+   signoff sim run of startup at ss_cold_rlow), and the span above mid-code
+   was 43.5 mV. The source diode and the source units are now pfet_01v8_lvt
+   of the same size, which holds vbp 0.7 V above vss there and matches the
+   two halves within 2% at the five corners.
 
 Trim span at ss_cold_rlow
    Even with matched halves the span above mid-code was 49.6 mV at
-   ss_cold_rlow, where the amplifier's loop gain is lowest (8.8 dB). R_B was
+   ss_cold_rlow in a scratch run of the dac deck, where the amplifier's loop gain is lowest (8.8 dB). R_B was
    shortened from 37 to 33 µm, which raises every unit by 13%. The span is
    now 56.2 mV there (signoff sim run of dac at all five corners).
 
@@ -76,9 +76,10 @@ vbp behind a slow supply ramp
    runs about 2% high from displacement currents, and vbp trailed the source
    diode by 4 to 8 mV through its 0.6 MHz filter, so the source units sat 10%
    high and settled 272.5 ns after the ramp at ff_cold_rhigh (341 to 512 ns
-   at ss and ff with 85 °C). The vbp filter resistor was shortened from 400
-   to 120 µm, a pole near 2 MHz. That raised the noise at code 31 from 69.3 to
-   72.2 nA at ff_hot, while code 0 sets the worst figure. The ramp figure is
+   at ss and ff with 85 °C in scratch runs). The vbp filter resistor was
+   shortened from 400 to 120 µm, a pole near 2 MHz. In scratch noise runs
+   that raised the noise at code 31 from 69.3 to 72.2 nA at ff_hot, while
+   code 0 sets the worst figure. The ramp figure is
    now at most 67.5 ns at the five corners and 36.5 ns at the crossings.
 
 Amplifier core and buffer
