@@ -57,9 +57,10 @@ Source units short at ss with resistors low
 
 Trim span at ss_cold_rlow
    Even with matched halves the span above mid-code was 49.6 mV at
-   ss_cold_rlow in a scratch run of the dac deck, where the amplifier's loop gain is lowest (8.8 dB). R_B was
-   shortened from 37 to 33 µm, which raises every unit by 13%. The span is
-   now 56.2 mV there (signoff sim run of dac at all five corners).
+   ss_cold_rlow in a scratch run of the dac deck, where the amplifier's loop
+   gain is lowest (8.8 dB). R_B was shortened from 37 to 33 µm, which raises
+   every unit by 13%. The span is now 56.2 mV there (signoff sim run of dac at
+   all five corners).
 
 nfet bypass off at the wake-up level of vbp
    With lvt source devices, vbp settles 0.7 to 0.9 V below vddr, so the nfet
@@ -67,20 +68,21 @@ nfet bypass off at the wake-up level of vbp
    filter resistor. The step start-up at ss_cold_rlow grew from 124 to 142 ns
    in a scratch run of the startup deck. A pfet was added to make a
    transmission gate. With a regular pfet the gate still had a dead band near
-   0.9 V at ss, 1.62 V and -40 °C, and a scratch enable run at code 31 settled
-   in 162 ns. The pfet is lvt, and the same run settles in 134 ns.
+   0.9 V at ss, 1.62 V and -40 °C, and a scratch enable run at ss_cold and
+   code 31 settled in 162 ns. The pfet is lvt, and the same run settles in 134
+   ns.
 
 vbp behind a slow supply ramp
-   On the 2 µs supply ramp of the startup bench the start window closed
-   150 to 500 ns before the ramp ended. While the supply rises the reference
-   runs about 2% high from displacement currents, and vbp trailed the source
-   diode by 4 to 8 mV through its 0.6 MHz filter, so the source units sat 10%
-   high and settled 272.5 ns after the ramp at ff_cold_rhigh (341 to 512 ns
-   at ss and ff with 85 °C in scratch runs). The vbp filter resistor was
-   shortened from 400 to 120 µm, a pole near 2 MHz. In scratch noise runs
-   that raised the noise at code 31 from 69.3 to 72.2 nA at ff_hot, while
-   code 0 sets the worst figure. The ramp figure is
-   now at most 67.5 ns at the five corners and 36.5 ns at the crossings.
+   On the 2 µs supply ramp of the startup bench the start window closed 150 to
+   500 ns before the ramp ended. While the supply rises the reference runs
+   about 2% high from displacement currents, and vbp trailed the source diode
+   by 4 to 8 mV through its 0.6 MHz filter, so the source units sat 10% high
+   and settled 272.5 ns after the ramp at ff_cold_rhigh (341 to 512 ns at ss
+   and ff with 85 °C in scratch runs). The vbp filter resistor was shortened
+   from 400 to 120 µm, a pole near 2 MHz. In scratch noise runs that raised
+   the noise at code 31 from 69.3 to 72.2 nA at ff_hot, while code 0 sets the
+   worst figure. The ramp figure is now at most 67.5 ns at the five corners
+   and 36.5 ns at the crossings.
 
 Amplifier core and buffer
 -------------------------
