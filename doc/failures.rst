@@ -69,8 +69,8 @@ nfet bypass off at the wake-up level of vbp
    in a scratch run of the startup deck. A pfet was added to make a
    transmission gate. With a regular pfet the gate still had a dead band near
    0.9 V at ss, 1.62 V and -40 °C, and a scratch enable run at ss_cold and
-   code 31 settled in 162 ns. The pfet is lvt, and the same run settles in 134
-   ns.
+   code 31 settled in 162 ns. The pfet is lvt, and the same run settles in
+   134 ns.
 
 vbp behind a slow supply ramp
    On the 2 µs supply ramp of the startup bench the start window closed 150 to
