@@ -2,7 +2,7 @@ CORNER ?= tt
 BENCH ?= ac
 CONFIG ?= signoff/tia.toml
 
-.PHONY: all logic sim corners whole run test check tables clean
+.PHONY: all logic sim corners whole pulses run test check tables clean
 
 all: logic
 
@@ -18,6 +18,15 @@ corners: all
 
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
+
+pulses:
+	mkdir -p build
+	rm -f build/pulses.txt
+	for corner in tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot; do \
+	  signoff sim $(CONFIG) pulse_train --corner $$corner > build/pulses.$$corner.log || exit 1; \
+	  head -n 1 build/pulses.$$corner.log >> build/pulses.txt; \
+	done
+	cat build/pulses.txt
 
 run: all
 	signoff run $(CONFIG)

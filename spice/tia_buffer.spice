@@ -2,13 +2,13 @@
 
 * input 970 ohm, feedback 1.77 kohm
 * a ratio of 1.83 keeps the loaded gain at or above unity at ss and -40 C, where the inverter is weakest
-xrin vi vg vss sky130_fd_pr__res_high_po_1p41 l=3
-xrf vf vout vss sky130_fd_pr__res_high_po_1p41 l=6.5
+xrin vi vg vss sky130_fd_pr__res_high_po_1p41 l=3.5
+xrf vf vout vss sky130_fd_pr__res_high_po_1p41 l=5
 
 * inverter
 * gm/id 9.6 at the trip point, 2 mA at tt
-xn vout vg vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=13 ad=9.6 as=9.6 pd=66 ps=66
-xp vout vg vddb vddb sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=128 ad=19.2 as=19.2 pd=204.8 ps=204.8
+xn vout vg vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=4.8 as=4.8 pd=36 ps=36
+xp vout vg vddb vddb sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=64 ad=9.6 as=9.6 pd=102.4 ps=102.4
 
 * pull-down for power-down, sized only to hold vout
 xoff vout en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
