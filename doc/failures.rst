@@ -92,6 +92,46 @@ Margins at the fast crossings
    to 45° at ff with -40 °C and at ff with res high. A 170 fF capacitor moves
    the pole to 110 MHz.
 
+Loop gain spread over five corners
+   With standard devices the main loop gain at 1 MHz ran from 8.8 dB at
+   ss_cold_rlow to 29.0 dB at ff_cold_rhigh, because the inverters carry 1/27
+   of their typical current at ss, 1.62 V and -40 °C. No capacitor across RF1
+   served both ends, and the margin was 35.3° at ff_cold_rhigh. Every
+   inverter of the core and the buffer now uses nfet_01v8_lvt and
+   pfet_01v8_lvt (pfet at l=0.35). A unit's gm spreads by 2.2 in place of 11,
+   and its intrinsic gain is highest where gm is lowest, so the loop gain runs
+   from 19.4 to 25.3 dB.
+
+Capacitor across RF1 after the move to low-threshold devices
+   With 53 fF the loop gain at ff_cold_rhigh stayed above unity up to
+   4.3 GHz and the margin was 48°. At 34 fF it crosses at 1.7 GHz with 100°,
+   and the lowest margin of any corner is 71° (ss_cold_rlow).
+
+Unity-gain active inverter with low-threshold devices
+   At ss_cold v2 rises only 0.15 V once vo saturates, because inv2 drives it
+   against RF3. A -1 active inverter then let va rise under the clamp
+   current, x reached 1.5 to 1.8 V, and the 1.5 mA pulse came out 6.7 to
+   7.3 ns wide at ss_cold_rlow. A driver five times the load (gain -2.8 to
+   -4) and a clamp of twice the width hold x near 1.3 V there.
+
+Active inverter with a weak load
+   A driver six times the load with both pfets low-threshold gave 5.97 ns at
+   ss_cold_rlow, but va rested 0.39 to 0.45 V below x at ff, the clamp
+   conducted at rest at ff_hot, and vout fell 324 mV below its base after the
+   pulse at ff_cold_rhigh. The driver's pfet is now a standard device, which
+   puts the rest offset where it is needed (0.28 V at ss_cold, 0.08 V at
+   ff_hot).
+
+Slow pole in the active path
+   With 170 fF on the driver gate the clamp went on sinking for about 2 ns
+   after the pulse, and vout fell 466 mV below its base at ff_cold_rhigh. At
+   20 fF and 3.9 kΩ the fall is 69 mV, and the active loop keeps 69° or more.
+
+Buffer resistor ratio
+   The ratio of 1.83 made up for a weak standard inverter at ss_cold and
+   gave +0.67 to +3.3 dB. With low-threshold devices the ratio is 1.32 and
+   the buffer gains -0.1 to +0.4 dB at every corner.
+
 Calibration logic, power switches and top level
 -----------------------------------------------
 
