@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix now in the circuit.
+Each entry is a failure met during design, with its cause and the fix that
+was taken. Within a section, a later entry supersedes an earlier one on the
+same part.
 
 Bias reference and trim DAC
 ---------------------------
@@ -105,27 +106,33 @@ Loop gain spread over five corners
 Capacitor across RF1 after the move to low-threshold devices
    With 53 fF the loop gain at ff_cold_rhigh stayed above unity up to
    4.3 GHz and the margin was 48°. At 34 fF it crosses at 1.7 GHz with 100°,
-   and the lowest margin of any corner is 71° (ss_cold_rlow).
+   and with the active path off the lowest margin of the five corners is 72°
+   (ss_cold_rlow).
 
 Unity-gain active inverter with low-threshold devices
    At ss_cold v2 rises only 0.15 V once vo saturates, because inv2 drives it
    against RF3. A -1 active inverter then let va rise under the clamp
    current, x reached 1.5 to 1.8 V, and the 1.5 mA pulse came out 6.7 to
-   7.3 ns wide at ss_cold_rlow. A driver five times the load (gain -2.8 to
-   -4) and a clamp of twice the width hold x near 1.3 V there.
+   7.3 ns wide at ss_cold_rlow. A driver five times the load (gain -2.7 to
+   -4.1 at rest) and a clamp of twice the width hold x near 1.2 V there, and
+   the pulse is 6.0 ns wide. A -1 inverter of standard pfets, which rests
+   lower at ss, still gave 7.0 ns.
 
 Active inverter with a weak load
    A driver six times the load with both pfets low-threshold gave 5.97 ns at
    ss_cold_rlow, but va rested 0.39 to 0.45 V below x at ff, the clamp
    conducted at rest at ff_hot, and vout fell 324 mV below its base after the
-   pulse at ff_cold_rhigh. The driver's pfet is now a standard device, which
-   puts the rest offset where it is needed (0.28 V at ss_cold, 0.08 V at
-   ff_hot).
+   pulse at ff_cold_rhigh. Both pfets of the active inverter are now
+   standard devices, which are weakest at ss and -40 °C, so va rests 0.40 V
+   below x at ss_cold and 0.09 V below it at ff_hot.
 
 Slow pole in the active path
    With 170 fF on the driver gate the clamp went on sinking for about 2 ns
    after the pulse, and vout fell 466 mV below its base at ff_cold_rhigh. At
-   20 fF and 3.9 kΩ the fall is 69 mV, and the active loop keeps 69° or more.
+   20 fF and 3.45 kΩ (a pole near 220 MHz with the driver gate) the fall is
+   61 mV there and 76 mV at tt, and the active loop keeps 60° or more. At
+   2.95 kΩ the fall was 20 mV, but the active loop kept only 56° at
+   ff_cold_rhigh and 52° at ff, 85 °C with res high.
 
 Buffer resistor ratio
    The ratio of 1.83 made up for a weak standard inverter at ss_cold and

@@ -35,8 +35,8 @@ xrf3 v2 vo vss sky130_fd_pr__res_high_po_1p41 l=1.5
 xcf vo fb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * active inverter
-* 2.95 kohm with the driver gate and 20 fF gives the active path its own pole near 250 MHz
-xra v2 ga vss sky130_fd_pr__res_high_po_0p35 l=2
+* 3.45 kohm with the driver gate and 20 fF gives the active path its own pole near 220 MHz
+xra v2 ga vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xca ga vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * driver five times the diode-connected load, a gain of -2.7 to -4.1 at rest, because at ss_cold
 * v2 rises only 0.15 V in limiting and va must still fall far enough for the clamp to sink 1.5 mA
