@@ -62,6 +62,7 @@ foreach start 100 200 300 400
 end
 
 * undershoot and recovery after the isolated 1.5 mA pulse
+* recovery counts from the end of the input's falling edge (406 ns)
 meas tran base avg v(vout) from=390n to=400n
 meas tran bottom min v(vout) from=406n to=495n
 let undershoot = (base - bottom)*1e3
