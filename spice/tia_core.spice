@@ -50,10 +50,4 @@ xpl va va vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=18 ad=2.7 as=2.7 pd=2
 * sinks 1.1 mA of a 1.5 mA input at tt with vin 0.3 V above rest
 xclamp clamp clamp va vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=62 ps=62
 
-* wire loads, until drawn
-cv1 v1 vss 8f
-cv2 v2 vss 8f
-cvo vo vss 10f
-cva va vss 5f
-cvrep vrep vss 5f
 .ends tia_core

@@ -1,0 +1,578 @@
+"""Draw tia_core from spice/tia_core.spice into build/layout/tia_core.gds.
+
+Single devices come from Magic's sky130 generators; placement and wiring are
+written out below. Device sizes are read from the netlist on every run.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "spice" / "tia_core.spice"
+OUT = ROOT / "build" / "layout"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+NWELL = (64, 20)
+TAP = (65, 44)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+
+GRID = 0.005
+SPINE = 0.4
+TRACK = 0.4
+TRACK_PITCH = 0.8
+RING = 0.5
+RAIL = 1.0
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+RES_WIDE = "sky130_fd_pr__res_high_po_1p41"
+RES_NARROW = "sky130_fd_pr__res_high_po_0p35"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# netlist
+
+def read_netlist(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    subckts = {}
+    name = None
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1]
+            subckts[name] = {}
+        elif key == ".ends":
+            name = None
+        elif name is not None:
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            subckts[name][words[0]] = {"model": nodes[-1], "nodes": nodes[:-1],
+                                       "params": {k: float(v) for k, v in params.items()}}
+    return subckts
+
+
+NETS = read_netlist(NETLIST)
+PLACED = set()
+
+
+def device(subckt, name, model):
+    try:
+        entry = NETS[subckt][name]
+    except KeyError:
+        sys.exit(f"tia_core.py: {subckt}.{name} is placed here but missing from {NETLIST.name}")
+    if entry["model"] != model:
+        sys.exit(f"tia_core.py: {subckt}.{name} is {entry['model']} in the netlist, drawn as {model}")
+    PLACED.add((subckt, name))
+    return entry["params"]
+
+
+def check_all_placed():
+    missing = [f"{s}.{n}" for s in ("tia_core", "tia_core_unit") for n in NETS.get(s, {})
+               if (s, n) not in PLACED]
+    if missing:
+        sys.exit(f"tia_core.py: netlist devices not drawn: {' '.join(missing)}")
+
+
+# device cells from magic
+
+class Generator:
+    def __init__(self):
+        self.requests = {}
+        self.library = gdstk.Library("tia_core", unit=1e-6, precision=1e-9)
+
+    def request(self, model, **params):
+        name = model.replace("sky130_fd_pr__", "") + "_" + "_".join(
+            f"{k}{v:g}".replace(".", "p") for k, v in sorted(params.items()))
+        self.requests[name] = (model, params)
+        return name
+
+    def run(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        lines = ["proc make {name kind params} {",
+                 "    set p [dict merge [sky130::${kind}_defaults] $params]",
+                 "    load $name -silent",
+                 "    box values 0 0 0 0",
+                 "    sky130::${kind}_draw $p",
+                 "    gds write $name.gds",
+                 "}"]
+        for name, (model, params) in sorted(self.requests.items()):
+            values = " ".join(f"{k} {v:g}" for k, v in params.items())
+            lines.append(f"make {name} {model} {{{values}}}")
+        lines.append("quit -noprompt")
+        script = OUT / "devices.tcl"
+        script.write_text("\n".join(lines) + "\n")
+        rc = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                             cwd=OUT, capture_output=True, text=True)
+        if run.returncode != 0:
+            sys.exit(f"tia_core.py: magic failed\n{run.stdout}\n{run.stderr}")
+        self.cells = {}
+        for name in self.requests:
+            source = gdstk.read_gds(str(OUT / f"{name}.gds"))
+            cell = next(c for c in source.top_level() if c.name == name)
+            self.library.add(cell)
+            self.cells[name] = cell
+
+
+GEN = Generator()
+
+
+def shapes(cell, layer):
+    return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+# drawing primitives
+
+TOP = gdstk.Cell("tia_core")
+WIRES = []
+
+
+def rect(layer, x0, y0, x1, y1):
+    TOP.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                            (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
+
+
+def box(layer, x, y, width, height):
+    x, y = snap(x), snap(y)
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via1(x, y):
+    box(MET1, x, y, 0.32, 0.32)
+    box(VIA1, x, y, 0.15, 0.15)
+    box(MET2, x, y, 0.32, 0.32)
+
+
+def via2(x, y):
+    box(MET2, x, y, 0.4, 0.4)
+    box(VIA2, x, y, 0.2, 0.2)
+    box(MET3, x, y, 0.4, 0.4)
+
+
+def via3(x, y):
+    box(MET3, x, y, 0.4, 0.4)
+    box(VIA3, x, y, 0.2, 0.2)
+    box(MET4, x, y, 0.4, 0.4)
+
+
+def spine(net, x, y0, y1):
+    y0, y1 = min(y0, y1), max(y0, y1)
+    rect(MET3, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2)
+    WIRES.append((MET3, net, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2))
+
+
+def label(layer, text, x, y, width, height):
+    box(PIN[layer], x, y, width, height)
+    TOP.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def check_wires():
+    spacing = {MET2: 0.14, MET3: 0.3}
+    for i, (layer, net, *a) in enumerate(WIRES):
+        for other_layer, other_net, *b in WIRES[i + 1:]:
+            if layer != other_layer or net == other_net:
+                continue
+            gap = spacing[layer]
+            if a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap:
+                sys.exit(f"tia_core.py: {net} and {other_net} touch on {layer}: {a} {b}")
+
+
+# channel tracks between the nfet band and the pfet band
+
+class Channel:
+    def __init__(self, names):
+        self.names = names
+        self.y = {}
+        self.reach = {name: [] for name in names}
+
+    def place(self, bottom):
+        for index, name in enumerate(self.names):
+            self.y[name] = snap(bottom + TRACK_PITCH / 2 + index * TRACK_PITCH)
+        return bottom + len(self.names) * TRACK_PITCH
+
+    def tap(self, net, x):
+        self.reach[net].append(x)
+        via2(x, self.y[net])
+
+    def draw(self):
+        for net, xs in self.reach.items():
+            if xs:
+                x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+                y = self.y[net]
+                rect(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+                WIRES.append((MET2, net, x0, y - TRACK / 2, x1, y + TRACK / 2))
+
+
+# mosfets
+
+class Mos:
+    """A generated mosfet placed with its origin at (x, y), its straps and gate bars drawn."""
+
+    def __init__(self, model, w, l, nf):
+        self.model = model
+        self.polarity = "n" if "nfet" in model else "p"
+        self.cell_name = GEN.request(model, w=snap(w / nf * 2) / 2, l=l, nf=int(nf), guard=0)
+
+    def measure(self):
+        cell = GEN.cells[self.cell_name]
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        diff = shapes(cell, (65, 20))[0]
+        dy0, dy1 = diff[0][1], diff[1][1]
+        self.strips, self.pads = [], {"top": [], "bottom": []}
+        for (a, b) in shapes(cell, MET1):
+            if a[1] <= dy0 + 0.05 and b[1] >= dy1 - 0.05:
+                self.strips.append((a[0], b[0], a[1], b[1]))
+            elif a[1] >= dy1:
+                self.pads["top"].append((a[0], b[0], a[1], b[1]))
+            else:
+                self.pads["bottom"].append((a[0], b[0], a[1], b[1]))
+        self.strips.sort()
+        self.width = self.x1 - self.x0
+        self.height = self.y1 - self.y0
+
+    def draw(self, x, y, gate, drain, source, gate_x, channel, rail):
+        TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
+        s0, s1 = self.strips[0][2] + y, self.strips[0][3] + y
+        strap = min(1.0, (s1 - s0 - 0.3) / 2)
+        inner = 1 if self.polarity == "n" else 0
+        levels = {"S": (s1 - strap / 2, s0 + strap / 2)[inner], "D": (s0 + strap / 2, s1 - strap / 2)[inner]}
+        nets = {"S": source, "D": drain}
+        left, right = self.x0 + x, self.x1 + x
+
+        # source and drain straps, spines every 5 um or so
+        pairs = max(1, round(self.width / 5))
+        spines = {"S": [], "D": []}
+        for k in range(pairs):
+            centre = left + (k + 0.5) * self.width / pairs
+            spines["S"].append(snap(centre - 0.45))
+            spines["D"].append(snap(centre + 0.45))
+        for role in ("S", "D"):
+            ys = levels[role]
+            xs = [strip[0] + x for strip in self.strips[(0 if role == "S" else 1)::2]]
+            xs = [(a + b) / 2 for a, b in zip(xs, [strip[1] + x for strip in self.strips[(0 if role == "S" else 1)::2]])]
+            x_lo = min(xs + spines[role]) - 0.2
+            x_hi = max(xs + spines[role]) + 0.2
+            rect(MET2, x_lo, ys - strap / 2, x_hi, ys + strap / 2)
+            for strip_x in xs:
+                box(MET1, strip_x, ys, 0.32, min(strap, 0.5))
+                box(VIA1, strip_x, ys, 0.15, 0.15)
+            for spine_x in spines[role]:
+                box(VIA2, spine_x, ys, 0.2, 0.2)
+                self.connect(nets[role], spine_x, [ys], channel, rail)
+
+        # gate bars, joined at gate_x left of the device
+        bar_ys = []
+        for side, pads in self.pads.items():
+            if not pads:
+                continue
+            bar_y0 = min(p[2] for p in pads) + y
+            bar_y1 = max(p[3] for p in pads) + y
+            bar_x1 = max(p[1] for p in pads) + x
+            rect(MET1, gate_x - 0.16, bar_y0, bar_x1, bar_y1)
+            bar_ys.append((bar_y0 + bar_y1) / 2)
+        for bar_y in bar_ys:
+            via1(gate_x, bar_y)
+            via2(gate_x, bar_y)
+        self.connect(gate, gate_x, bar_ys, channel, rail)
+
+    def connect(self, net, x, ys, channel, rail):
+        if net is None:
+            spine(f"open{len(WIRES)}", x, min(ys), max(ys))
+            return
+        if net in rail:
+            target = rail[net]
+        else:
+            target = channel.y[net]
+            channel.tap(net, x)
+        spine(net, x, min(ys + [target]), max(ys + [target]))
+
+
+class Column:
+    """An nfet below the channel and a pfet above it, sharing the gate spine at the left."""
+
+    GAP = 1.2
+
+    def __init__(self, name, nfet=None, pfet=None):
+        self.name = name
+        self.nfet, self.pfet = nfet, pfet
+        self.nets = {}
+
+    def width(self):
+        devices = [d for d in (self.nfet, self.pfet) if d]
+        return 1.3 + max(d.width for d in devices) + self.GAP
+
+
+# passives
+
+class Resistor:
+    def __init__(self, model, l, dummies):
+        self.cell_name = GEN.request(model, l=l, nx=3 if dummies else 1, guard=0)
+        self.dummies = dummies
+
+    def measure(self):
+        cell = GEN.cells[self.cell_name]
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        pads = sorted(shapes(cell, MET1), key=lambda b: (round(b[0][0], 2), b[0][1]))
+        self.pads = [(pads[i], pads[i + 1]) for i in range(0, len(pads), 2)]
+        self.width = self.x1 - self.x0
+
+    def draw(self, x, y, top, bottom, channel, rail):
+        TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
+        middle = len(self.pads) // 2
+        for index, (low, high) in enumerate(self.pads):
+            centre = (low[0][0] + low[1][0]) / 2 + x
+            if index == middle:
+                ends = ((top, high, centre - 0.35), (bottom, low, centre + 0.35))
+            else:
+                ends = (("vss", high, centre), ("vss", low, centre))
+            for net, pad, spine_x in ends:
+                pad_y = snap((pad[0][1] + pad[1][1]) / 2 + y)
+                rect(MET1, centre, pad_y - 0.16, spine_x, pad_y + 0.16)
+                via1(spine_x, pad_y)
+                via2(spine_x, pad_y)
+                target = rail[net] if net in rail else channel.y[net]
+                if net not in rail:
+                    channel.tap(net, spine_x)
+                spine(net, spine_x, pad_y, target)
+
+
+class Mim:
+    def __init__(self, w, l):
+        self.cell_name = GEN.request(MIM, w=w, l=l)
+
+    def measure(self):
+        cell = GEN.cells[self.cell_name]
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        capm = shapes(cell, (89, 44))[0]
+        plates = shapes(cell, MET4)
+        self.top_plate = next(b for b in plates if b[0][0] <= capm[0][0] + 0.5)
+        self.bottom_contact = next(b for b in plates if b[0][0] > capm[1][0])
+        self.width = self.x1 - self.x0
+        self.height = self.y1 - self.y0
+
+    def draw(self, x, y, top, bottom, channel, rail, upward=True):
+        TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
+        # unrelated metal3 keeps 1.34 um from the capacitor
+        edge = (self.y1 + 1.6) if upward else (self.y0 - 1.6)
+        plate = self.top_plate
+        top_x = snap((plate[0][0] + plate[1][0]) / 2 + x)
+        inner = plate[1][1] if upward else plate[0][1]
+        rect(MET4, top_x - 0.3, inner + y - (0.5 if upward else -0.5), top_x + 0.3, edge + y)
+        via3(top_x, edge + y)
+        contact = self.bottom_contact
+        bottom_x = snap((contact[0][0] + contact[1][0]) / 2 + x)
+        bottom_y = (self.y1 - 0.2) if upward else (self.y0 + 0.2)
+        for net, spine_x, start in ((top, top_x, edge + y), (bottom, bottom_x, bottom_y + y)):
+            target = rail[net] if net in rail else channel.y[net]
+            if net not in rail:
+                channel.tap(net, spine_x)
+            spine(net, spine_x, start, target)
+
+
+# guard rings
+
+def contacts(layer, size, pitch, x0, y0, x1, y1):
+    nx = max(1, int((x1 - x0 - size) // pitch) + 1)
+    ny = max(1, int((y1 - y0 - size) // pitch) + 1)
+    ox = x0 + (x1 - x0 - (nx - 1) * pitch) / 2
+    oy = y0 + (y1 - y0 - (ny - 1) * pitch) / 2
+    for i in range(nx):
+        for j in range(ny):
+            box(layer, ox + i * pitch, oy + j * pitch, size, size)
+
+
+def tap_ring(x0, y0, x1, y1, bottom, top, implant):
+    sides = [(x0, y0, x1, y0 + bottom), (x0, y1 - top, x1, y1),
+             (x0, y0 + bottom, x0 + RING, y1 - top), (x1 - RING, y0 + bottom, x1, y1 - top)]
+    for index, (a, b, c, d) in enumerate(sides):
+        rect(TAP, a, b, c, d)
+        rect(LI, a, b, c, d)
+        rect(MET1, a, b, c, d)
+        rect(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        inset = 0.17 if index >= 2 else 0.0
+        contacts(LICON, 0.17, 0.34, a + 0.12, b + 0.12 + inset, c - 0.12, d - 0.12 - inset)
+        contacts(MCON, 0.17, 0.36, a + 0.12, b + 0.12 + inset, c - 0.12, d - 0.12 - inset)
+
+
+def rail_stack(x0, x1, y):
+    count = int((x1 - x0 - 1.0) // 2.0) + 1
+    for i in range(count):
+        x = x0 + 0.5 + i * 2.0 + ((x1 - x0 - 1.0) - (count - 1) * 2.0) / 2
+        via1(x, y)
+        via2(x, y)
+
+
+# the core
+
+def unit(name):
+    n = device("tia_core_unit", "xn", NFET)
+    p = device("tia_core_unit", "xp", PFET)
+    PLACED.add(("tia_core", name))
+    if NETS["tia_core"][name]["model"] != "tia_core_unit":
+        sys.exit(f"tia_core.py: {name} is not a tia_core_unit in the netlist")
+    return Column(name, Mos(NFET, n["w"], n["l"], n["nf"]), Mos(PFET, p["w"], p["l"], p["nf"]))
+
+
+def mos(name, model):
+    p = device("tia_core", name, model)
+    return Mos(model, p["w"], p["l"], p.get("nf", 1))
+
+
+def build():
+    # devices, sizes from the netlist
+    n_unit = NETS["tia_core_unit"]["xn"]["params"]
+    p_unit = NETS["tia_core_unit"]["xp"]["params"]
+    dummy = Column("dummy", Mos(NFET, n_unit["w"] / n_unit["nf"], n_unit["l"], 1),
+                   Mos(PFET, 4 * p_unit["w"] / p_unit["nf"], p_unit["l"], 4))
+    dummy_right = Column("dummy", Mos(NFET, n_unit["w"] / n_unit["nf"], n_unit["l"], 1),
+                         Mos(PFET, 4 * p_unit["w"] / p_unit["nf"], p_unit["l"], 4))
+    clamp = Column("xclamp", mos("xclamp", NFET))
+    first = [unit("x1a"), unit("x1b"), unit("xreplica"), unit("x1c"), unit("x1d")]
+    second = Column("second", mos("xn2", NFET), mos("xp2", PFET))
+    drive = Column("drive", mos("xna", NFET), mos("xpa", PFET))
+    load = Column("load", mos("xnl", NFET), mos("xpl", PFET))
+    third = Column("third", mos("xn3", NFET), mos("xp3", PFET))
+    rf1 = Resistor(RES_WIDE, device("tia_core", "xrf1", RES_WIDE)["l"], dummies=True)
+    rf3 = Resistor(RES_WIDE, device("tia_core", "xrf3", RES_WIDE)["l"], dummies=True)
+    ra = Resistor(RES_NARROW, device("tia_core", "xra", RES_NARROW)["l"], dummies=False)
+    cf = Mim(**{k: device("tia_core", "xcf", MIM)[k] for k in ("w", "l")})
+    ca = Mim(**{k: device("tia_core", "xca", MIM)[k] for k in ("w", "l")})
+    check_all_placed()
+
+    GEN.run()
+    columns = [clamp, dummy, *first, dummy_right, second, drive, load, third]
+    passives = [rf1, rf3, ra, cf, ca]
+    for column in columns:
+        for mosfet in (column.nfet, column.pfet):
+            if mosfet:
+                mosfet.measure()
+    for passive in passives:
+        passive.measure()
+
+    # terminals: gate, drain, source of every column
+    clamp.nets = {"n": ("clamp", "clamp", "va")}
+    dummy.nets = dummy_right.nets = {"n": ("vss", "vss", "vss"), "p": ("vdda", "vdda", "vdda")}
+    for column in first:
+        column.nets = {"n": ("vin", "v1", "vss"), "p": ("vin", "v1", "vdda")}
+    first[2].nets = {"n": ("vrep_gate", "vrep", "vss"), "p": ("vrep_gate", "vrep", "vdda")}
+    second.nets = {"n": ("v1", "v2", "vss"), "p": ("v1", "v2", "vdda")}
+    drive.nets = {"n": ("ga", "va", "vss"), "p": ("ga", "va", "vdda")}
+    load.nets = {"n": ("va", "va", "vss"), "p": ("va", "va", "vdda")}
+    third.nets = {"n": ("v2", "vo", "vss"), "p": ("v2", "vo", "vdda")}
+
+    # vertical plan
+    n_height = max([c.nfet.height for c in columns if c.nfet]
+                   + [rf3.y1 - rf3.y0, ra.y1 - ra.y0, ca.height + 1.2])
+    p_height = max(c.pfet.height for c in columns if c.pfet)
+    vss_y = RAIL / 2
+    n_top = RAIL + 0.8 + n_height
+    channel = Channel(["clamp", "va", "fb", "vin", "vrep_gate", "vrep", "v1", "ga", "v2", "vo"])
+    channel_bottom = n_top + 0.8 + RING + 0.3
+    channel_top = channel.place(channel_bottom) + 0.3
+    p_bottom = channel_top + RING + 0.18 + 0.8 + 0.5
+    p_top = p_bottom + p_height
+    vdda_y = p_top + 0.8 + RAIL / 2
+    rail = {"vss": vss_y, "vdda": vdda_y}
+
+    # left block: rf1 across the channel, cf above it
+    x = 0.6
+    rf1_x = x - rf1.x0
+    rf1_y = (channel_bottom + channel_top) / 2 - (rf1.y0 + rf1.y1) / 2
+    rf1.draw(rf1_x, rf1_y, "vo", "fb", channel, rail)
+    x += rf1.width + 1.2
+    cf_x = x - cf.x0
+    cf_y = channel_top + 1.6 - cf.y0
+    cf.draw(cf_x, cf_y, "vo", "fb", channel, rail, upward=False)
+    x += cf.width + 1.2
+
+    # columns left to right
+    n_ring_x0 = x
+    p_ring_x0 = None
+    for column in columns:
+        gate_x = x + RING + 0.6
+        body_x = gate_x + 0.7
+        if column.pfet and p_ring_x0 is None:
+            p_ring_x0 = x
+        for key, mosfet in (("n", column.nfet), ("p", column.pfet)):
+            if not mosfet:
+                continue
+            gate, drain, source = column.nets[key]
+            origin_x = body_x - mosfet.x0 + RING
+            origin_y = (n_top - mosfet.y1) if key == "n" else (p_bottom - mosfet.y0)
+            mosfet.draw(origin_x, origin_y, gate, drain, source, gate_x, channel, rail)
+        x += column.width()
+        column.right = x
+    third_n_right = third.right - third.width() + 1.3 + third.nfet.width + RING + 1.0
+
+    # replica strap: gate to drain
+    strap_x = first[2].right - Column.GAP - 0.6
+    channel.tap("vrep_gate", strap_x)
+    channel.tap("vrep", strap_x)
+    spine("vrep", strap_x, channel.y["vrep_gate"], channel.y["vrep"])
+
+    # right block under the third-stage pfet: rf3, ra, ca
+    x = third_n_right
+    rf3.draw(x - rf3.x0, n_top - rf3.y1, "v2", "vo", channel, rail)
+    x += rf3.width + 1.2
+    ra.draw(x - ra.x0, n_top - ra.y1, "v2", "ga", channel, rail)
+    x += ra.width + 1.5
+    ca.draw(x - ca.x0, RAIL + 1.5 - ca.y0, "ga", "vss", channel, rail)
+    x += ca.width + 1.0
+    right = max(x, third.right) + RING
+
+    # guard rings and rails
+    tap_ring(n_ring_x0, 0, right, n_top + 0.8 + RING, RAIL, RING, PSDM)
+    rail_stack(n_ring_x0, right, vss_y)
+    rect(MET3, 0, 0, right, RAIL)
+    WIRES.append((MET3, "vss", 0, 0, right, RAIL))
+    p_ring_y0 = p_bottom - 0.8 - RING
+    tap_ring(p_ring_x0, p_ring_y0, right, vdda_y + RAIL / 2, RING, RAIL, NSDM)
+    rect(NWELL, p_ring_x0 - 0.18, p_ring_y0 - 0.18, right + 0.18, vdda_y + RAIL / 2 + 0.18)
+    rail_stack(p_ring_x0, right, vdda_y)
+    rect(MET3, p_ring_x0, vdda_y - RAIL / 2, right, vdda_y + RAIL / 2)
+    WIRES.append((MET3, "vdda", p_ring_x0, vdda_y - RAIL / 2, right, vdda_y + RAIL / 2))
+
+    channel.draw()
+    check_wires()
+
+    # ports
+    for net in ("vin", "fb", "clamp", "vo", "vrep"):
+        xs = channel.reach[net]
+        label(MET2, net, (min(xs) + max(xs)) / 2, channel.y[net], 0.3, TRACK)
+    label(MET3, "vss", right / 2, vss_y, 1.0, RAIL)
+    label(MET3, "vdda", (p_ring_x0 + right) / 2, vdda_y, 1.0, RAIL)
+
+    GEN.library.add(TOP)
+    GEN.library.write_gds(str(OUT / "tia_core.gds"))
+    (x0, y0), (x1, y1) = TOP.bounding_box()
+    print(f"tia_core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {OUT / 'tia_core.gds'}")
+
+
+if __name__ == "__main__":
+    build()
