@@ -40,6 +40,7 @@ TRACK = 0.4
 TRACK_PITCH = 0.8
 RING = 0.5
 RAIL = 1.0
+BAR_SHIFT = 0.5
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -253,15 +254,19 @@ class Mos:
             else:
                 self.pads["bottom"].append((a[0], b[0], a[1], b[1]))
         self.strips.sort()
+        self.y0 -= BAR_SHIFT
+        self.y1 += BAR_SHIFT
         self.width = self.x1 - self.x0
         self.height = self.y1 - self.y0
 
     def draw(self, x, y, gate, drain, source, gate_x, channel, rail):
         TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         s0, s1 = self.strips[0][2] + y, self.strips[0][3] + y
-        strap = min(1.0, (s1 - s0 - 0.3) / 2)
+        strap = min(1.0, max(0.3, (s1 - s0) / 4))
+        middle = (s0 + s1) / 2
+        offset = 0.1 + strap / 2
         inner = 1 if self.polarity == "n" else 0
-        levels = {"S": (s1 - strap / 2, s0 + strap / 2)[inner], "D": (s0 + strap / 2, s1 - strap / 2)[inner]}
+        levels = {"S": (middle + offset, middle - offset)[inner], "D": (middle - offset, middle + offset)[inner]}
         nets = {"S": source, "D": drain}
         left, right = self.x0 + x, self.x1 + x
 
@@ -287,12 +292,18 @@ class Mos:
                 self.connect(nets[role], spine_x, [ys], channel, rail)
 
         # gate bars, joined at gate_x left of the device
+        # the bars stand off from the pads, because each drain strip end facing a bar
+        # adds gate-drain capacitance, which the first stage multiplies
         bar_ys = []
         for side, pads in self.pads.items():
             if not pads:
                 continue
-            bar_y0 = min(p[2] for p in pads) + y
-            bar_y1 = max(p[3] for p in pads) + y
+            pad_y0 = min(p[2] for p in pads) + y
+            pad_y1 = max(p[3] for p in pads) + y
+            shift = BAR_SHIFT if side == "top" else -BAR_SHIFT
+            bar_y0, bar_y1 = pad_y0 + shift, pad_y1 + shift
+            for pad in pads:
+                rect(MET1, pad[0] + x, pad_y0 + min(shift, 0), pad[1] + x, pad_y1 + max(shift, 0))
             bar_x1 = max(p[1] for p in pads) + x
             rect(MET1, gate_x - 0.16, bar_y0, bar_x1, bar_y1)
             bar_ys.append((bar_y0 + bar_y1) / 2)
@@ -565,6 +576,10 @@ def build():
     for net in ("vin", "fb", "clamp", "vo", "vrep"):
         xs = channel.reach[net]
         label(MET2, net, (min(xs) + max(xs)) / 2, channel.y[net], 0.3, TRACK)
+    for net in ("v1", "v2", "va", "ga"):
+        xs = channel.reach[net]
+        TOP.add(gdstk.Label(net, (snap((min(xs) + max(xs)) / 2), channel.y[net]), layer=LABEL[MET2][0],
+                            texttype=LABEL[MET2][1]))
     label(MET3, "vss", right / 2, vss_y, 1.0, RAIL)
     label(MET3, "vdda", (p_ring_x0 + right) / 2, vdda_y, 1.0, RAIL)
 
