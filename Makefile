@@ -2,13 +2,16 @@ CORNER ?= tt
 BENCH ?= ac
 CONFIG ?= signoff/tia.toml
 
-.PHONY: all logic sim corners whole run test check tables clean
+.PHONY: all logic layout sim corners whole run test check tables clean
 
 all: logic
 
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv
+
+layout:
+	.venv/bin/python layout/tia_core.py
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
