@@ -503,7 +503,7 @@ def build():
     p_height = max(c.pfet.height for c in columns if c.pfet)
     vss_y = RAIL / 2
     n_top = RAIL + 0.8 + n_height
-    channel = Channel(["clamp", "va", "fb", "vin", "vrep_gate", "vrep", "v1", "ga", "v2", "vo"])
+    channel = Channel(["vin", "clamp", "fb", "vrep_gate", "vrep", "va", "ga", "v1", "v2", "vo"])
     channel_bottom = n_top + 0.8 + RING + 0.3
     channel_top = channel.place(channel_bottom) + 0.3
     p_bottom = channel_top + RING + 0.18 + 0.8 + 0.5
