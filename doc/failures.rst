@@ -145,3 +145,42 @@ Offset limits that looked like a wrong unit
    The bias lines start within microvolts of their state after a long
    power-down, and signoff took such small figures in mV for a missing unit
    prefix. The enable bench lists them in as_printed.
+
+Layout
+------
+
+Vias 5 nm short
+   Via centres taken from the middle of a generated pad fell between grid
+   points, so some vias came out 0.145 µm wide (via.1a). Every centre is now
+   snapped to the 5 nm grid before the via is sized.
+
+Open at the narrow resistor's head
+   The heads of res_high_po_0p35 are 0.25 µm wide, and a via placed beside the
+   head's centre did not touch it, which left ga and v2 open in LVS and broke
+   m1.2. A met1 bridge now runs from the head's centre to the via.
+
+Resistor head on the vss rail
+   RA is taller than the nfets, and its lower head landed on the met3 vss
+   rail, so ga shorted to vss. The drawing script's own wire check found it
+   before DRC. The nfet band is now sized for the tallest passive as well.
+
+Metal3 near the MIM capacitors
+   The top-plate via of CF sat 0.6 µm from the capacitor and the vss rail ran
+   1.2 µm below CA, under the 1.34 µm of capm.11. The via now sits 1.6 µm out
+   and CA 1.5 µm above the rail. Moving CF up also removed a 0.16 µm² met3
+   stub under the 0.24 µm² of m3.6.
+
+Source and drain straps too narrow for via2
+   Straps narrowed to 0.26 µm left 0.03 µm of met2 around via2 (via2.4). They
+   are at least 0.3 µm wide.
+
+Miller capacitance between vin and v1
+   The first cut had 10.2 fF between vin and v1, which the first stage
+   multiplies. It cost 40 MHz of the core's bandwidth at ss_cold, where the
+   schematic gave 325 MHz and the extraction 248 MHz. About 3 fF came from
+   the gate bars running 0.2 µm from the drain strip ends and from the vin and
+   v1 tracks lying 2 µm apart. The bars now stand 0.5 µm off the gate pads,
+   the straps sit at the middle of the strips, and the vin track is at the
+   far edge of the channel. That left 8.1 fF, most of it in the generated
+   pfets, where each 1 µm finger has its own gate contact facing a drain
+   strip.
