@@ -1,8 +1,4 @@
-"""Draw tia_core from spice/tia_core.spice into build/layout/tia_core.gds.
-
-Single devices come from Magic's sky130 generators; placement and wiring are
-written out below. Device sizes are read from the netlist on every run.
-"""
+"""Draws tia_core, as spice/tia_core.spice describes it, into build/layout/tia_core.gds."""
 
 import os
 import re
@@ -42,8 +38,8 @@ RING = 0.5
 RAIL = 1.0
 BAR_SHIFT = 0.5
 
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
+NFET = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
+PFET = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
 RES_WIDE = "sky130_fd_pr__res_high_po_1p41"
 RES_NARROW = "sky130_fd_pr__res_high_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -82,15 +78,15 @@ NETS = read_netlist(NETLIST)
 PLACED = set()
 
 
-def device(subckt, name, model):
+def device(subckt, name, *models):
     try:
         entry = NETS[subckt][name]
     except KeyError:
         sys.exit(f"tia_core.py: {subckt}.{name} is placed here but missing from {NETLIST.name}")
-    if entry["model"] != model:
-        sys.exit(f"tia_core.py: {subckt}.{name} is {entry['model']} in the netlist, drawn as {model}")
+    if entry["model"] not in models:
+        sys.exit(f"tia_core.py: {subckt}.{name} is {entry['model']} in the netlist, drawn as {' or '.join(models)}")
     PLACED.add((subckt, name))
-    return entry["params"]
+    return entry
 
 
 def check_all_placed():
@@ -188,9 +184,19 @@ def spine(net, x, y0, y1):
     WIRES.append((MET3, net, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2))
 
 
-def label(layer, text, x, y, width, height):
-    box(PIN[layer], x, y, width, height)
+def label(layer, text, x, y, width, height, pin=True):
+    if pin:
+        box(PIN[layer], x, y, width, height)
     TOP.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def connect(net, x, ys, channel, rail):
+    if net in rail:
+        target = rail[net]
+    else:
+        target = channel.y[net]
+        channel.tap(net, x)
+    spine(net, x, min(ys + [target]), max(ys + [target]))
 
 
 def check_wires():
@@ -238,7 +244,13 @@ class Mos:
     def __init__(self, model, w, l, nf):
         self.model = model
         self.polarity = "n" if "nfet" in model else "p"
-        self.cell_name = GEN.request(model, w=snap(w / nf * 2) / 2, l=l, nf=int(nf), guard=0)
+        self.nf = int(nf)
+        self.finger_w = round(round(w / nf / (2 * GRID)) * 2 * GRID, 3)
+        self.l = l
+        self.cell_name = GEN.request(model, w=self.finger_w, l=l, nf=int(nf), guard=0)
+
+    def fingers(self, count):
+        return Mos(self.model, count * self.finger_w, self.l, count)
 
     def measure(self):
         cell = GEN.cells[self.cell_name]
@@ -259,16 +271,17 @@ class Mos:
         self.width = self.x1 - self.x0
         self.height = self.y1 - self.y0
 
-    def draw(self, x, y, gate, drain, source, gate_x, channel, rail):
+    def draw(self, x, y, gate_x, channel, rail, gate, drain, source):
         TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         s0, s1 = self.strips[0][2] + y, self.strips[0][3] + y
         strap = min(1.0, max(0.3, (s1 - s0) / 4))
         middle = (s0 + s1) / 2
         offset = 0.1 + strap / 2
+        # drain strap on the channel side
         inner = 1 if self.polarity == "n" else 0
         levels = {"S": (middle + offset, middle - offset)[inner], "D": (middle - offset, middle + offset)[inner]}
         nets = {"S": source, "D": drain}
-        left, right = self.x0 + x, self.x1 + x
+        left = self.x0 + x
 
         # source and drain straps, spines every 5 um or so
         pairs = max(1, round(self.width / 5))
@@ -279,8 +292,8 @@ class Mos:
             spines["D"].append(snap(centre + 0.45))
         for role in ("S", "D"):
             ys = levels[role]
-            xs = [strip[0] + x for strip in self.strips[(0 if role == "S" else 1)::2]]
-            xs = [(a + b) / 2 for a, b in zip(xs, [strip[1] + x for strip in self.strips[(0 if role == "S" else 1)::2]])]
+            strips = self.strips[(0 if role == "S" else 1)::2]
+            xs = [(strip[0] + strip[1]) / 2 + x for strip in strips]
             x_lo = min(xs + spines[role]) - 0.2
             x_hi = max(xs + spines[role]) + 0.2
             rect(MET2, x_lo, ys - strap / 2, x_hi, ys + strap / 2)
@@ -289,7 +302,7 @@ class Mos:
                 box(VIA1, strip_x, ys, 0.15, 0.15)
             for spine_x in spines[role]:
                 box(VIA2, spine_x, ys, 0.2, 0.2)
-                self.connect(nets[role], spine_x, [ys], channel, rail)
+                connect(nets[role], spine_x, [ys], channel, rail)
 
         # gate bars, joined at gate_x left of the device
         # the bars stand off from the pads, because each drain strip end facing a bar
@@ -310,18 +323,12 @@ class Mos:
         for bar_y in bar_ys:
             via1(gate_x, bar_y)
             via2(gate_x, bar_y)
-        self.connect(gate, gate_x, bar_ys, channel, rail)
+        connect(gate, gate_x, bar_ys, channel, rail)
 
-    def connect(self, net, x, ys, channel, rail):
-        if net is None:
-            spine(f"open{len(WIRES)}", x, min(ys), max(ys))
-            return
-        if net in rail:
-            target = rail[net]
-        else:
-            target = channel.y[net]
-            channel.tap(net, x)
-        spine(net, x, min(ys + [target]), max(ys + [target]))
+
+
+def pins(gate, drain, source):
+    return {"gate": gate, "drain": drain, "source": source}
 
 
 class Column:
@@ -329,10 +336,9 @@ class Column:
 
     GAP = 1.2
 
-    def __init__(self, name, nfet=None, pfet=None):
-        self.name = name
+    def __init__(self, nfet=None, pfet=None, n=None, p=None):
         self.nfet, self.pfet = nfet, pfet
-        self.nets = {}
+        self.nets = {"n": n, "p": p}
 
     def width(self):
         devices = [d for d in (self.nfet, self.pfet) if d]
@@ -344,7 +350,6 @@ class Column:
 class Resistor:
     def __init__(self, model, l, dummies):
         self.cell_name = GEN.request(model, l=l, nx=3 if dummies else 1, guard=0)
-        self.dummies = dummies
 
     def measure(self):
         cell = GEN.cells[self.cell_name]
@@ -353,7 +358,7 @@ class Resistor:
         self.pads = [(pads[i], pads[i + 1]) for i in range(0, len(pads), 2)]
         self.width = self.x1 - self.x0
 
-    def draw(self, x, y, top, bottom, channel, rail):
+    def draw(self, x, y, channel, rail, top, bottom):
         TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         middle = len(self.pads) // 2
         for index, (low, high) in enumerate(self.pads):
@@ -367,10 +372,7 @@ class Resistor:
                 rect(MET1, centre, pad_y - 0.16, spine_x, pad_y + 0.16)
                 via1(spine_x, pad_y)
                 via2(spine_x, pad_y)
-                target = rail[net] if net in rail else channel.y[net]
-                if net not in rail:
-                    channel.tap(net, spine_x)
-                spine(net, spine_x, pad_y, target)
+                connect(net, spine_x, [pad_y], channel, rail)
 
 
 class Mim:
@@ -387,7 +389,7 @@ class Mim:
         self.width = self.x1 - self.x0
         self.height = self.y1 - self.y0
 
-    def draw(self, x, y, top, bottom, channel, rail, upward=True):
+    def draw(self, x, y, channel, rail, top, bottom, upward=True):
         TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         # unrelated metal3 keeps 1.34 um from the capacitor
         edge = (self.y1 + 1.6) if upward else (self.y0 - 1.6)
@@ -400,10 +402,7 @@ class Mim:
         bottom_x = snap((contact[0][0] + contact[1][0]) / 2 + x)
         bottom_y = (self.y1 - 0.2) if upward else (self.y0 + 0.2)
         for net, spine_x, start in ((top, top_x, edge + y), (bottom, bottom_x, bottom_y + y)):
-            target = rail[net] if net in rail else channel.y[net]
-            if net not in rail:
-                channel.tap(net, spine_x)
-            spine(net, spine_x, start, target)
+            connect(net, spine_x, [start], channel, rail)
 
 
 # guard rings
@@ -441,39 +440,44 @@ def rail_stack(x0, x1, y):
 
 # the core
 
-def unit(name):
-    n = device("tia_core_unit", "xn", NFET)
-    p = device("tia_core_unit", "xp", PFET)
-    PLACED.add(("tia_core", name))
-    if NETS["tia_core"][name]["model"] != "tia_core_unit":
-        sys.exit(f"tia_core.py: {name} is not a tia_core_unit in the netlist")
-    return Column(name, Mos(NFET, n["w"], n["l"], n["nf"]), Mos(PFET, p["w"], p["l"], p["nf"]))
+def mos(subckt, name, models):
+    entry = device(subckt, name, *models)
+    p = entry["params"]
+    return Mos(entry["model"], p["w"], p["l"], p.get("nf", 1))
 
 
-def mos(name, model):
-    p = device("tia_core", name, model)
-    return Mos(model, p["w"], p["l"], p.get("nf", 1))
+def unit(name, gate, drain):
+    device("tia_core", name, "tia_core_unit")
+    return Column(mos("tia_core_unit", "xn", NFET), mos("tia_core_unit", "xp", PFET),
+                  n=pins(gate, drain, "vss"), p=pins(gate, drain, "vdda"))
+
+
+def inverter(nfet, pfet, gate, drain):
+    return Column(mos("tia_core", nfet, NFET), mos("tia_core", pfet, PFET),
+                  n=pins(gate, drain, "vss"), p=pins(gate, drain, "vdda"))
 
 
 def build():
-    # devices, sizes from the netlist
-    n_unit = NETS["tia_core_unit"]["xn"]["params"]
-    p_unit = NETS["tia_core_unit"]["xp"]["params"]
-    dummy = Column("dummy", Mos(NFET, n_unit["w"] / n_unit["nf"], n_unit["l"], 1),
-                   Mos(PFET, 4 * p_unit["w"] / p_unit["nf"], p_unit["l"], 4))
-    dummy_right = Column("dummy", Mos(NFET, n_unit["w"] / n_unit["nf"], n_unit["l"], 1),
-                         Mos(PFET, 4 * p_unit["w"] / p_unit["nf"], p_unit["l"], 4))
-    clamp = Column("xclamp", mos("xclamp", NFET))
-    first = [unit("x1a"), unit("x1b"), unit("xreplica"), unit("x1c"), unit("x1d")]
-    second = Column("second", mos("xn2", NFET), mos("xp2", PFET))
-    drive = Column("drive", mos("xna", NFET), mos("xpa", PFET))
-    load = Column("load", mos("xnl", NFET), mos("xpl", PFET))
-    third = Column("third", mos("xn3", NFET), mos("xp3", PFET))
-    rf1 = Resistor(RES_WIDE, device("tia_core", "xrf1", RES_WIDE)["l"], dummies=True)
-    rf3 = Resistor(RES_WIDE, device("tia_core", "xrf3", RES_WIDE)["l"], dummies=True)
-    ra = Resistor(RES_NARROW, device("tia_core", "xra", RES_NARROW)["l"], dummies=False)
-    cf = Mim(**{k: device("tia_core", "xcf", MIM)[k] for k in ("w", "l")})
-    ca = Mim(**{k: device("tia_core", "xca", MIM)[k] for k in ("w", "l")})
+    # devices with their nets, sizes from the netlist
+    clamp = Column(mos("tia_core", "xclamp", NFET), n=pins(gate="clamp", drain="clamp", source="va"))
+    first = [unit("x1a", gate="vin", drain="v1"),
+             unit("x1b", gate="vin", drain="v1"),
+             unit("xreplica", gate="vrep_gate", drain="vrep"),
+             unit("x1c", gate="vin", drain="v1"),
+             unit("x1d", gate="vin", drain="v1")]
+    edge = first[0]
+    dummy, dummy_right = (Column(edge.nfet.fingers(1), edge.pfet.fingers(min(4, edge.pfet.nf)),
+                                 n=pins("vss", "vss", "vss"), p=pins("vdda", "vdda", "vdda"))
+                          for _ in range(2))
+    second = inverter("xn2", "xp2", gate="v1", drain="v2")
+    drive = inverter("xna", "xpa", gate="ga", drain="va")
+    load = inverter("xnl", "xpl", gate="va", drain="va")
+    third = inverter("xn3", "xp3", gate="v2", drain="vo")
+    rf1 = Resistor(RES_WIDE, device("tia_core", "xrf1", RES_WIDE)["params"]["l"], dummies=True)
+    rf3 = Resistor(RES_WIDE, device("tia_core", "xrf3", RES_WIDE)["params"]["l"], dummies=True)
+    ra = Resistor(RES_NARROW, device("tia_core", "xra", RES_NARROW)["params"]["l"], dummies=False)
+    cf = Mim(**{k: device("tia_core", "xcf", MIM)["params"][k] for k in ("w", "l")})
+    ca = Mim(**{k: device("tia_core", "xca", MIM)["params"][k] for k in ("w", "l")})
     check_all_placed()
 
     GEN.run()
@@ -485,17 +489,6 @@ def build():
                 mosfet.measure()
     for passive in passives:
         passive.measure()
-
-    # terminals: gate, drain, source of every column
-    clamp.nets = {"n": ("clamp", "clamp", "va")}
-    dummy.nets = dummy_right.nets = {"n": ("vss", "vss", "vss"), "p": ("vdda", "vdda", "vdda")}
-    for column in first:
-        column.nets = {"n": ("vin", "v1", "vss"), "p": ("vin", "v1", "vdda")}
-    first[2].nets = {"n": ("vrep_gate", "vrep", "vss"), "p": ("vrep_gate", "vrep", "vdda")}
-    second.nets = {"n": ("v1", "v2", "vss"), "p": ("v1", "v2", "vdda")}
-    drive.nets = {"n": ("ga", "va", "vss"), "p": ("ga", "va", "vdda")}
-    load.nets = {"n": ("va", "va", "vss"), "p": ("va", "va", "vdda")}
-    third.nets = {"n": ("v2", "vo", "vss"), "p": ("v2", "vo", "vdda")}
 
     # vertical plan
     n_height = max([c.nfet.height for c in columns if c.nfet]
@@ -515,11 +508,11 @@ def build():
     x = 0.6
     rf1_x = x - rf1.x0
     rf1_y = (channel_bottom + channel_top) / 2 - (rf1.y0 + rf1.y1) / 2
-    rf1.draw(rf1_x, rf1_y, "vo", "fb", channel, rail)
+    rf1.draw(rf1_x, rf1_y, channel, rail, top="vo", bottom="fb")
     x += rf1.width + 1.2
     cf_x = x - cf.x0
     cf_y = channel_top + 1.6 - cf.y0
-    cf.draw(cf_x, cf_y, "vo", "fb", channel, rail, upward=False)
+    cf.draw(cf_x, cf_y, channel, rail, top="vo", bottom="fb", upward=False)
     x += cf.width + 1.2
 
     # columns left to right
@@ -533,10 +526,9 @@ def build():
         for key, mosfet in (("n", column.nfet), ("p", column.pfet)):
             if not mosfet:
                 continue
-            gate, drain, source = column.nets[key]
             origin_x = body_x - mosfet.x0 + RING
             origin_y = (n_top - mosfet.y1) if key == "n" else (p_bottom - mosfet.y0)
-            mosfet.draw(origin_x, origin_y, gate, drain, source, gate_x, channel, rail)
+            mosfet.draw(origin_x, origin_y, gate_x, channel, rail, **column.nets[key])
         x += column.width()
         column.right = x
     third_n_right = third.right - third.width() + 1.3 + third.nfet.width + RING + 1.0
@@ -549,11 +541,11 @@ def build():
 
     # right block under the third-stage pfet: rf3, ra, ca
     x = third_n_right
-    rf3.draw(x - rf3.x0, n_top - rf3.y1, "v2", "vo", channel, rail)
+    rf3.draw(x - rf3.x0, n_top - rf3.y1, channel, rail, top="v2", bottom="vo")
     x += rf3.width + 1.2
-    ra.draw(x - ra.x0, n_top - ra.y1, "v2", "ga", channel, rail)
+    ra.draw(x - ra.x0, n_top - ra.y1, channel, rail, top="v2", bottom="ga")
     x += ra.width + 1.5
-    ca.draw(x - ca.x0, RAIL + 1.5 - ca.y0, "ga", "vss", channel, rail)
+    ca.draw(x - ca.x0, RAIL + 1.5 - ca.y0, channel, rail, top="ga", bottom="vss")
     x += ca.width + 1.0
     right = max(x, third.right) + RING
 
@@ -578,8 +570,7 @@ def build():
         label(MET2, net, (min(xs) + max(xs)) / 2, channel.y[net], 0.3, TRACK)
     for net in ("v1", "v2", "va", "ga"):
         xs = channel.reach[net]
-        TOP.add(gdstk.Label(net, (snap((min(xs) + max(xs)) / 2), channel.y[net]), layer=LABEL[MET2][0],
-                            texttype=LABEL[MET2][1]))
+        label(MET2, net, (min(xs) + max(xs)) / 2, channel.y[net], 0.3, TRACK, pin=False)
     label(MET3, "vss", right / 2, vss_y, 1.0, RAIL)
     label(MET3, "vdda", (p_ring_x0 + right) / 2, vdda_y, 1.0, RAIL)
 
