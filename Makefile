@@ -5,13 +5,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= .venv/bin/python
 CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 
-.PHONY: all logic sim corners whole pulses run test check tables crossings mismatch clean
+.PHONY: all logic layout sim corners whole pulses run test check tables crossings mismatch clean
 
 all: logic
 
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv
+
+layout:
+	.venv/bin/python layout/tia_core.py
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -50,10 +50,4 @@ xpl va va vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.32 pd
 * clamp
 xclamp clamp clamp va vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* wire loads, until drawn
-cv1 v1 vss 8f
-cv2 v2 vss 8f
-cvo vo vss 10f
-cva va vss 5f
-cvrep vrep vss 5f
 .ends tia_core
