@@ -47,3 +47,27 @@ def test_missing_log_fails(tmp_path):
     (tmp_path / "runs" / "ff_hot_sample_3" / "run.log").unlink()
     with pytest.raises(FileNotFoundError):
         mismatch.samples_of(tmp_path / "runs")
+
+
+class Finished:
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.returncode, self.stderr = stdout, returncode, ""
+
+
+def test_offset_parts_read_from_the_bench_line(monkeypatch):
+    line = ("offset ff_hot: raw_offset_mv=-12.606, rf1_drop_mv=0.00030743, input_shift_mv=-12.606, "
+            "v1_shift_mv=109.02, first_stage_gain=8.6481, clamp_na=0.11984\n")
+    monkeypatch.setattr(mismatch.subprocess, "run", lambda *args, **kwargs: Finished(line))
+    parts = mismatch.offset_parts("ff_hot", "signoff/tia.toml")
+    assert parts["input_shift_mv"] == pytest.approx(-12.606)
+    assert parts["v1_shift_mv"] == pytest.approx(109.02)
+
+
+@pytest.mark.parametrize("stdout, code", [("offset ff_hot: raw_offset_mv=-12.606\n", 0),
+                                          ("", 0),
+                                          ("offset ff_hot: raw_offset_mv=-1, rf1_drop_mv=0, input_shift_mv=-1, "
+                                           "v1_shift_mv=9, first_stage_gain=9, clamp_na=0\n", 1)])
+def test_offset_parts_missing_or_failed_fail(monkeypatch, stdout, code):
+    monkeypatch.setattr(mismatch.subprocess, "run", lambda *args, **kwargs: Finished(stdout, code))
+    with pytest.raises(mismatch.RunError):
+        mismatch.offset_parts("ff_hot", "signoff/tia.toml")

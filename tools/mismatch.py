@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ["ss_cold_rlow", "ff_hot"]
 FIGURE = re.compile(r"^(raw_offset|offset|trim)\s*=\s*(\S+)", re.MULTILINE)
 STEP = re.compile(r"\bstep_mv=(\S+?),")
+PAIR = re.compile(r"([a-z0-9_]+)=([-+0-9.eE]+)")
+OFFSET_PARTS = ["raw_offset_mv", "rf1_drop_mv", "input_shift_mv", "v1_shift_mv", "first_stage_gain", "clamp_na"]
 
 
 class RunError(RuntimeError):
@@ -28,6 +30,18 @@ def samples_of(folder):
         samples.append((1e3 * float(figures["raw_offset"]), 1e3 * float(figures["offset"]),
                         round(float(figures["trim"]))))
     return samples
+
+
+def offset_parts(corner, config):
+    """The offset bench's split of vo - vrep at mid-code, with no mismatch."""
+    out = ROOT / "build" / "mismatch" / f"{corner}_offset"
+    result = subprocess.run(["signoff", "sim", config, "offset", "--corner", corner, "--out", str(out), "-j", "1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"offset {corner}:")]
+    figures = {name: float(value) for name, value in PAIR.findall(lines[0])} if lines else {}
+    if result.returncode != 0 or any(name not in figures for name in OFFSET_PARTS):
+        raise RunError(f"the offset bench gave {sorted(figures)} at {corner}:\n{result.stdout[-2000:]}")
+    return figures
 
 
 def summary(values):
@@ -66,8 +80,12 @@ def main():
                            capture_output=True, text=True).stdout.strip()
     made_by = head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
-    rows = []
+    rows, parts = [], []
     for corner in CORNERS:
+        split = offset_parts(corner, args.config)
+        parts.append(f"| {corner} | {split['raw_offset_mv']:+.2f} | {split['rf1_drop_mv']:+.3f} | "
+                     f"{split['input_shift_mv']:+.2f} | {split['v1_shift_mv']:+.1f} | {split['first_stage_gain']:.1f} | "
+                     f"{split['clamp_na']:.2f} |")
         samples, step = run_corner(corner, args.samples, args.cores, args.config)
         raw = summary([sample[0] for sample in samples])
         calibrated = summary([sample[1] for sample in samples])
@@ -91,6 +109,18 @@ def main():
         "| Codes | Step (mV) | Span left below | Span left above |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
         *rows,
+        "",
+        "## Systematic part",
+        "",
+        "The offset bench splits vo - vrep at mid-code with no mismatch into the drop across RF1, which",
+        "carries whatever current the input node sinks (clamp and DAC leakage), and the shift of the input",
+        "node x from the replica level. v1 - vrep is where the second stage needs the first stage's output,",
+        "and the first stage's gain is that shift over the input's. The same corners and netlists as above.",
+        "",
+        "| Corner | vo - vrep (mV) | Drop across RF1 (mV) | x - vrep (mV) | v1 - vrep (mV) | First-stage gain "
+        "| Clamp current (nA) |",
+        "|---|---|---|---|---|---|---|",
+        *parts,
         "",
     ]
     (ROOT / args.out).write_text("\n".join(text))
