@@ -7,14 +7,14 @@ CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 
 .PHONY: all logic layout sim corners whole pulses run test check tables crossings mismatch clean
 
-all: logic
+all: logic layout
 
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv
 
 layout:
-	.venv/bin/python layout/tia_core.py
+	$(PYTHON) layout/tia_core.py
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -28,7 +28,7 @@ whole: all
 pulses:
 	mkdir -p build
 	rm -f build/pulses.txt
-	for corner in tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot; do \
+	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) pulse_train --corner $$corner > build/pulses.$$corner.log || exit 1; \
 	  head -n 1 build/pulses.$$corner.log >> build/pulses.txt; \
 	done

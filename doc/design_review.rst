@@ -8,9 +8,10 @@ bench or run that shows it closed or still open. A second reading of the plan
 (S1 to S3) came later and was checked against the first-cut circuit.
 
 "Covered by" names the bench of ``signoff/tia.toml`` and its printed figure.
-Figures are from the schematic with estimated wire loads. The status of every
-row at every corner is in the signoff report, and rows still open are listed
-in ``signoff/pending``.
+Figures in R01 to R22 and S1 to S3 are from the first cut on the schematic
+with estimated wire loads. Later figures are on the extracted core where they
+say so. The status of every row at every corner is in the signoff report, and
+rows still open are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +194,154 @@ in ``signoff/pending``.
        each start.
      - smoke (``smoke_failures``), en falling before the edge that ends the
        last decision and before the finish cycle
+
+Review of the first cut
+-----------------------
+
+The first cut was run from a clean clone and again at points outside its
+three corners. Each finding below (R23 to R31) is a failing case seen in a
+simulation. A reading of the plan for the next two parts followed (R32 to
+R40). Rows marked "not built yet" belong to the part that brings the
+Verilog-A model, the logic's own bench and its flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - serious
+     - At ss, 1.62 V, -40 °C with resistors low, startup_ns was 247.5 ns and
+       dac_span_up_mv 43.5 mV, and zt_dbohm and pulse_width_ns held by 0.3 dB
+       and 24 ps. At ff, 1.98 V, -40 °C with resistors high, the main-loop
+       margins were 35.3° and the active loop's 43.8°.
+     - Both crossings are corners of the lock (ss_cold_rlow, ff_cold_rhigh).
+       The inverters moved to low-threshold devices (R24), the DAC's source
+       units to a low-threshold pfet, and the vbp line's filter got faster.
+     - every row of ``signoff run`` at the five corners, on the extracted
+       core
+   * - R24
+     - serious
+     - The main loop gain at 1 MHz spread from 8.8 to 29.0 dB and its
+       crossover from 166 MHz to 6.0 GHz, so no CF or RF3 served both ends.
+     - Every inverter of the core and the buffer uses nfet_01v8_lvt and
+       pfet_01v8_lvt. A standard unit's gm spreads about 11 times from
+       ss_cold to ff_cold_rhigh, a low-threshold one 2.2 times, and its
+       intrinsic gain is highest where gm is lowest. The loop gain at 1 MHz
+       now spans 19.4 to 25.3 dB and the crossover 731 to 1698 MHz on the
+       schematic. CF is 34 fF and RF1 2.93 kΩ.
+     - loop (``gain_off_1mhz_db``, ``crossover_off_mhz`` and the margins),
+       ac
+   * - R25
+     - serious
+     - The 1.5 mA pulse was 6.476 ns wide at ss_cold_rlow because the input
+       node rose to 1.3 to 1.7 V before the clamp held it.
+     - ACTIVE_FIX
+     - pulse at the five corners on the extracted core, pulse_train
+   * - R26
+     - minor
+     - After the 1.5 mA pulse vout fell 117 to 159 mV below its base at ff
+       with resistors high.
+     - The faster active path ends the pulse without the long tail. The
+       undershoot and the time back within 10 mV are recorded by the
+       pulse-train bench (``make pulses``).
+     - pulse_train (``undershoot_mv``, ``recovery_ns``)
+   * - R27
+     - minor
+     - The buffer gained +0.67 to +3.3 dB instead of 0 dB, because its
+       resistor ratio of 1.83 made up for a weak inverter at the slow
+       corners.
+     - The buffer's inverter is low-threshold as well, so a ratio of 1.32
+       (1.08 kΩ and 1.43 kΩ) gives -0.1 to +0.36 dB.
+     - ac (``buffer_gain_db``)
+   * - R28
+     - minor
+     - ``tools/setup.sh`` failed where python3 is the system's, because pip
+       refuses to install into it.
+     - The script makes a virtual environment (.venv) for pytest, numpy,
+       gdstk and matplotlib, and every Python tool runs from it.
+     - .ci/run on a clone with only the system's python3 on PATH
+   * - R29
+     - minor
+     - The logic gates its clocks with a latch and an AND gate in RTL, which
+       the flow would time as data.
+     - Not built yet. It belongs to the logic's flow.
+     - not built yet
+   * - R30
+     - serious
+     - The calibration rows drew their mismatch at three corners only.
+     - The lock's calibration rows name all five corners. ``make mismatch``
+       runs 100 fixed seeds at ss_cold_rlow and ff_hot and writes the
+       offsets and the span left into ``doc/mismatch.md``.
+     - calibrate at the five corners, ``make mismatch``
+   * - R31
+     - minor
+     - The untrimmed offset is mostly systematic (-18.1 to -6.1 mV over 100
+       seeds at ff_hot in the first cut).
+     - Explained by the offset bench. Almost all of vo - vrep is the input
+       node's shift from the replica level, because the second stage's
+       pfet is four times its nfet (against two in the first stage), so it
+       needs v1 40 to 110 mV above the trip point, and the first stage's gain
+       (8.6 at ff_hot to 17.5 at ss_cold) divides that onto x. The drop across
+       RF1 is 1 µV or less. The calibration trims it with span to spare.
+     - offset (``input_shift_mv``, ``v1_shift_mv``), ``make mismatch``
+   * - R32
+     - serious
+     - Once the core is drawn, a fault that patches the schematic alone
+       reaches no simulation.
+     - The clamp fault patches layout/tia_core.py and spice/tia_core.spice
+       together, and its ``build`` redraws the GDS.
+     - the faults check of ``signoff run signoff/tia.toml``
+   * - R33
+     - serious
+     - ``make check`` ran signoff on tia.toml only, so DRC or LVS errors of
+       the core would land.
+     - ``make check`` runs every configuration in signoff/ and fails if any
+       fails.
+     - .ci/run
+   * - R34
+     - serious
+     - The mismatch draw never reached the two weakest corners.
+     - As R30.
+     - calibrate at the five corners
+   * - R35
+     - serious
+     - The crossings left out ff at 1.62 V and 85 °C with resistors low.
+     - ``make crossings`` runs both resistor corners at ff, 1.62 V, 85 °C,
+       both at ss, 1.62 V, 85 °C, and tt at -40 and 85 °C.
+     - ``make crossings`` (``doc/crossings.md``)
+   * - R36
+     - serious
+     - The power-down figure cannot take the logic's leakage from the flow.
+     - Not built yet. The flow script will print its own leakage figure.
+     - not built yet
+   * - R37
+     - minor
+     - A row on the model's own transimpedance can fail where the
+       transistors' margin is smaller than the model's error.
+     - Not built yet. Such a miss will be listed with both figures.
+     - not built yet
+   * - R38
+     - minor
+     - The layout fault needs its GDS redrawn, and the core must be drawn
+       before signoff runs.
+     - ``build = "make layout"`` on both layout faults, and ``make`` draws
+       the core.
+     - faults check, .ci/run
+   * - R39
+     - minor
+     - gdstk comes from the Python registry only.
+     - As R28.
+     - .ci/run
+   * - R40
+     - minor
+     - The reset test's figure is logic.reset_unknown.
+     - Not built yet. The logic bench will print it.
+     - not built yet
 
 Departures from the plan
 ------------------------

@@ -231,6 +231,22 @@ Offset limits that looked like a wrong unit
    power-down, and signoff took such small figures in mV for a missing unit
    prefix. The enable bench lists them in as_printed.
 
+Benches
+-------
+
+Active loop counted at every DC point
+   In the loop bench, ``let counted = $clamp_now > 1u`` redirected the
+   output to a file named 1u instead of comparing, so the active loop's
+   margin and largest gain were taken over every DC point and not only where
+   the clamp conducts. The comparison is now ``gt``, and a stand-in network
+   with a known count of conducting points tests it.
+
+Positive loop passed by the phase rule
+   The loop bench brought the phase at 1 MHz into -180 to 180°, so a loop
+   that is positive at 1 MHz passed with a margin near 217° whenever cph
+   started just below 180°. The phase at 1 MHz is now brought into -270 to
+   90°, and a stand-in loop with positive feedback must fail.
+
 Layout
 ------
 
