@@ -176,11 +176,11 @@ Source and drain straps too narrow for via2
 
 Miller capacitance between vin and v1
    The first cut had 10.2 fF between vin and v1, which the first stage
-   multiplies. It cost 40 MHz of the core's bandwidth at ss_cold, where the
-   schematic gave 325 MHz and the extraction 248 MHz. About 3 fF came from
-   the gate bars running 0.2 µm from the drain strip ends and from the vin and
-   v1 tracks lying 2 µm apart. The bars now stand 0.5 µm off the gate pads,
-   the straps sit at the middle of the strips, and the vin track is at the
-   far edge of the channel. That left 8.1 fF, most of it in the generated
-   pfets, where each 1 µm finger has its own gate contact facing a drain
-   strip.
+   multiplies. In its signoff run (commit 28e6d3b) the core's bandwidth at
+   ss_cold was 248 MHz, against 325 MHz for the schematic without wire loads.
+   About 3 fF came from the gate bars running 0.2 µm from the drain strip
+   ends and from the vin and v1 tracks lying 2 µm apart. The bars now stand
+   0.5 µm off the gate pads, the straps sit at the middle of the strips, and
+   the vin track is at the far edge of the channel. That left 8.1 fF (commit
+   aae32ca), most of it in the generated pfets, where each 1 µm finger has its
+   own gate contact facing a drain strip.
