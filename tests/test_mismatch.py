@@ -49,25 +49,34 @@ def test_missing_log_fails(tmp_path):
         mismatch.samples_of(tmp_path / "runs")
 
 
-class Finished:
-    def __init__(self, stdout, returncode=0):
-        self.stdout, self.returncode, self.stderr = stdout, returncode, ""
+
+OFFSET_LOG = """raw_offset_mv = -1.260607414e+01
+rf1_drop_mv = 3.0743252333e-04
+input_shift_mv = -1.260638157e+01
+v1_shift_mv = 1.0902172752e+02
+first_stage_gain = 8.6481379997e+00
+clamp_na = 1.1983716070e-01
+"""
 
 
-def test_offset_parts_read_from_the_bench_line(monkeypatch):
-    line = ("offset ff_hot: raw_offset_mv=-12.606, rf1_drop_mv=0.00030743, input_shift_mv=-12.606, "
-            "v1_shift_mv=109.02, first_stage_gain=8.6481, clamp_na=0.11984\n")
-    monkeypatch.setattr(mismatch.subprocess, "run", lambda *args, **kwargs: Finished(line))
-    parts = mismatch.offset_parts("ff_hot", "signoff/tia.toml")
-    assert parts["input_shift_mv"] == pytest.approx(-12.606)
-    assert parts["v1_shift_mv"] == pytest.approx(109.02)
+def test_offset_parts_read_from_the_bench_log(tmp_path):
+    (tmp_path / "run.log").write_text(OFFSET_LOG)
+    parts = mismatch.offset_parts(tmp_path / "run.log")
+    assert parts["input_shift_mv"] == pytest.approx(-12.606, abs=1e-3)
+    assert parts["v1_shift_mv"] == pytest.approx(109.02, abs=1e-2)
 
 
-@pytest.mark.parametrize("stdout, code", [("offset ff_hot: raw_offset_mv=-12.606\n", 0),
-                                          ("", 0),
-                                          ("offset ff_hot: raw_offset_mv=-1, rf1_drop_mv=0, input_shift_mv=-1, "
-                                           "v1_shift_mv=9, first_stage_gain=9, clamp_na=0\n", 1)])
-def test_offset_parts_missing_or_failed_fail(monkeypatch, stdout, code):
-    monkeypatch.setattr(mismatch.subprocess, "run", lambda *args, **kwargs: Finished(stdout, code))
+def test_offset_parts_missing_fail(tmp_path):
+    (tmp_path / "run.log").write_text(OFFSET_LOG.replace("v1_shift_mv =", "v1_shift_mv:"))
     with pytest.raises(mismatch.RunError):
-        mismatch.offset_parts("ff_hot", "signoff/tia.toml")
+        mismatch.offset_parts(tmp_path / "run.log")
+
+
+def test_step_read_once(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\ndac_span_up_mv,ff_hot,114.0,mV,schematic\n"
+                     "dac_step_mv,ff_hot,7.4773,mV,schematic\n")
+    assert mismatch.step_of(table) == pytest.approx(7.4773)
+    table.write_text("row,where,value,unit,netlist\ndac_span_up_mv,ff_hot,114.0,mV,schematic\n")
+    with pytest.raises(mismatch.RunError):
+        mismatch.step_of(table)

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import pathlib
 import re
 import statistics
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "mismatch"
 CORNERS = ["ss_cold_rlow", "ff_hot"]
 FIGURE = re.compile(r"^(raw_offset|offset|trim)\s*=\s*(\S+)", re.MULTILINE)
-STEP = re.compile(r"\bstep_mv=(\S+?),")
-PAIR = re.compile(r"([a-z0-9_]+)=([-+0-9.eE]+)")
+PRINTED = re.compile(r"^([a-z0-9_]+) = (\S+)$", re.MULTILINE)
 OFFSET_PARTS = ["raw_offset_mv", "rf1_drop_mv", "input_shift_mv", "v1_shift_mv", "first_stage_gain", "clamp_na"]
 
 
@@ -32,15 +34,20 @@ def samples_of(folder):
     return samples
 
 
-def offset_parts(corner, config):
+def step_of(values_csv):
+    with open(values_csv, newline="") as table:
+        steps = [float(row["value"]) for row in csv.DictReader(table) if row["row"] == "dac_step_mv"]
+    if len(steps) != 1:
+        raise RunError(f"{values_csv}: {len(steps)} dac_step_mv values")
+    return steps[0]
+
+
+def offset_parts(run_log):
     """The offset bench's split of vo - vrep at mid-code, with no mismatch."""
-    out = ROOT / "build" / "mismatch" / f"{corner}_offset"
-    result = subprocess.run(["signoff", "sim", config, "offset", "--corner", corner, "--out", str(out), "-j", "1"],
-                            cwd=ROOT, capture_output=True, text=True)
-    lines = [line for line in result.stdout.splitlines() if line.startswith(f"offset {corner}:")]
-    figures = {name: float(value) for name, value in PAIR.findall(lines[0])} if lines else {}
-    if result.returncode != 0 or any(name not in figures for name in OFFSET_PARTS):
-        raise RunError(f"the offset bench gave {sorted(figures)} at {corner}:\n{result.stdout[-2000:]}")
+    figures = {name: float(value) for name, value in PRINTED.findall(pathlib.Path(run_log).read_text())}
+    missing = [name for name in OFFSET_PARTS if name not in figures]
+    if missing:
+        raise RunError(f"{run_log}: the offset bench printed no {', '.join(missing)}")
     return figures
 
 
@@ -49,22 +56,30 @@ def summary(values):
     return statistics.fmean(values), statistics.stdev(values), worst
 
 
-def run_corner(corner, count, cores, config):
-    out = ROOT / "build" / "mismatch" / corner
-    command = ["signoff", "sim", config, "calibrate", "--corner", corner, "--samples", str(count),
-               "--out", str(out), "-j", str(cores)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RunError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    dac = subprocess.run(["signoff", "sim", config, "dac", "--corner", corner, "--out", str(out) + "_dac",
-                          "-j", "1"], cwd=ROOT, capture_output=True, text=True)
-    step = STEP.search(dac.stdout)
-    if dac.returncode != 0 or not step:
-        raise RunError(f"the dac bench gave no step at {corner}:\n{dac.stdout[-2000:]}")
-    samples = samples_of(out / "spec" / "calibrate")
-    if len(samples) != count:
-        raise RunError(f"{corner}: {len(samples)} samples read of {count}")
-    return samples, float(step.group(1))
+def simulate(corner, count, cores, config):
+    runs = [(["calibrate", "--samples", str(count), "-j", str(cores)], RUNS / corner),
+            (["dac", "-j", "1"], RUNS / f"{corner}_dac"),
+            (["offset", "-j", "1"], RUNS / f"{corner}_offset")]
+    for arguments, out in runs:
+        command = ["signoff", "sim", config, arguments[0], "--corner", corner, "--out", str(out), *arguments[1:]]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RunError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def source_of(config):
+    cells = tomllib.loads((ROOT / config).read_text()).get("cell", [])
+    drawn = any(cell.get("name") == "tia_core" and cell.get("layout") for cell in cells)
+    return "tia_core extracted from its layout" if drawn else "tia_core on the schematic"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if head.returncode != 0:
+        raise RunError("git could not name the commit")
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def main():
@@ -73,20 +88,23 @@ def main():
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--config", default="signoff/tia.toml")
     parser.add_argument("--out", default="doc/mismatch.md")
+    parser.add_argument("--reuse", action="store_true", help="write the table from the runs already in build/mismatch")
     args = parser.parse_args()
 
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    made_by = head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    if not args.reuse:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        (RUNS / "made_by.txt").write_text(f"{commit()}\n{source_of(args.config)}\n")
+        for corner in CORNERS:
+            simulate(corner, args.samples, args.cores, args.config)
+    made_by, source = (RUNS / "made_by.txt").read_text().splitlines()
 
     rows, parts = [], []
     for corner in CORNERS:
-        split = offset_parts(corner, args.config)
-        parts.append(f"| {corner} | {split['raw_offset_mv']:+.2f} | {split['rf1_drop_mv']:+.3f} | "
-                     f"{split['input_shift_mv']:+.2f} | {split['v1_shift_mv']:+.1f} | {split['first_stage_gain']:.1f} | "
-                     f"{split['clamp_na']:.2f} |")
-        samples, step = run_corner(corner, args.samples, args.cores, args.config)
+        samples = samples_of(RUNS / corner / "spec" / "calibrate")
+        if len(samples) != args.samples:
+            raise RunError(f"{corner}: {len(samples)} samples read of {args.samples}")
+        step = step_of(RUNS / f"{corner}_dac" / "spec" / "values.csv")
+        split = offset_parts(RUNS / f"{corner}_offset" / "spec" / "offset" / corner / "run.log")
         raw = summary([sample[0] for sample in samples])
         calibrated = summary([sample[1] for sample in samples])
         codes = [sample[2] for sample in samples]
@@ -94,14 +112,17 @@ def main():
         rows.append(f"| {corner} | {raw[0]:+.2f} | {raw[1]:.2f} | {raw[2]:+.2f} | {calibrated[0]:+.2f} | "
                     f"{calibrated[1]:.2f} | {calibrated[2]:+.2f} | {min(codes)} to {max(codes)} | "
                     f"{step:.2f} | {below:.1f} | {above:.1f} |")
+        parts.append(f"| {corner} | {split['raw_offset_mv']:+.2f} | {split['rf1_drop_mv']:+.4f} | "
+                     f"{split['input_shift_mv']:+.2f} | {split['v1_shift_mv']:+.1f} | {split['first_stage_gain']:.1f} | "
+                     f"{split['clamp_na']:.2f} |")
 
     text = [
         "# Offset over mismatch",
         "",
         "This file is generated by tools/mismatch.py (`make mismatch`). It runs the calibrate bench of",
-        f"signoff/tia.toml with `signoff sim` over {args.samples} fixed mismatch seeds (samples 1 to "
-        f"{args.samples}) at each corner below, and the dac bench once at the same corner for the step.",
-        f"It was made from commit {made_by}, on the schematic unless the configuration gives tia_core its layout.",
+        f"signoff/tia.toml with `signoff sim` over {args.samples} fixed mismatch seeds (samples 1 to {args.samples})",
+        "at each corner below, and the dac and offset benches once at the same corner.",
+        f"It was made from commit {made_by}, with {source}.",
         "Offsets are vo minus vrep in mV, signed, before calibration (raw) and after it. The span left",
         "is the trim range that the most extreme codes of the run leave below and above, in mV at vo.",
         "",
@@ -115,7 +136,7 @@ def main():
         "The offset bench splits vo - vrep at mid-code with no mismatch into the drop across RF1, which",
         "carries whatever current the input node sinks (clamp and DAC leakage), and the shift of the input",
         "node x from the replica level. v1 - vrep is where the second stage needs the first stage's output,",
-        "and the first stage's gain is that shift over the input's. The same corners and netlists as above.",
+        "and the first stage's gain is that shift over the input's.",
         "",
         "| Corner | vo - vrep (mV) | Drop across RF1 (mV) | x - vrep (mV) | v1 - vrep (mV) | First-stage gain "
         "| Clamp current (nA) |",
