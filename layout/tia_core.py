@@ -148,11 +148,17 @@ def shapes(cell, layer):
 
 TOP = gdstk.Cell("tia_core")
 WIRES = []
+TRIAL = None
+
+
+def add(element):
+    if TRIAL is None:
+        TOP.add(element)
 
 
 def rect(layer, x0, y0, x1, y1):
-    TOP.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                            (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
+    add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                        (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
 
 
 def box(layer, x, y, width, height):
@@ -180,6 +186,9 @@ def via3(x, y):
 
 def spine(net, x, y0, y1):
     y0, y1 = min(y0, y1), max(y0, y1)
+    if TRIAL is not None:
+        TRIAL.append((net, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2))
+        return
     rect(MET3, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2)
     WIRES.append((MET3, net, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2))
 
@@ -199,13 +208,43 @@ def connect(net, x, ys, channel, rail):
     spine(net, x, min(ys + [target]), max(ys + [target]))
 
 
+def clear(spines):
+    for net, *a in spines:
+        for layer, other, *b in WIRES:
+            if layer != MET3:
+                continue
+            if net == other and abs(a[0] - b[0]) < 1e-6 and abs(a[2] - b[2]) < 1e-6:
+                continue
+            gap = 0.3 - 1e-6
+            if a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap:
+                return False
+    return True
+
+
+def settle(draw, step=0.05, limit=4.0):
+    """Draws at the first shift to the right that keeps the new spines clear of those drawn."""
+    global TRIAL
+    shift = 0.0
+    while True:
+        TRIAL = []
+        draw(shift)
+        spines, TRIAL = TRIAL, None
+        if clear(spines):
+            break
+        shift = round(shift + step, 3)
+        if shift > limit:
+            sys.exit(f"tia_core.py: no clear place within {limit} um for the spines of {spines[0][0]}")
+    draw(shift)
+    return shift
+
+
 def check_wires():
     spacing = {MET2: 0.14, MET3: 0.3}
     for i, (layer, net, *a) in enumerate(WIRES):
         for other_layer, other_net, *b in WIRES[i + 1:]:
             if layer != other_layer or net == other_net:
                 continue
-            gap = spacing[layer]
+            gap = spacing[layer] - 1e-6
             if a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap:
                 sys.exit(f"tia_core.py: {net} and {other_net} touch on {layer}: {a} {b}")
 
@@ -224,7 +263,8 @@ class Channel:
         return bottom + len(self.names) * TRACK_PITCH
 
     def tap(self, net, x):
-        self.reach[net].append(x)
+        if TRIAL is None:
+            self.reach[net].append(x)
         via2(x, self.y[net])
 
     def draw(self):
@@ -247,7 +287,10 @@ class Mos:
         self.nf = int(nf)
         self.finger_w = round(round(w / nf / (2 * GRID)) * 2 * GRID, 3)
         self.l = l
-        self.cell_name = GEN.request(model, w=self.finger_w, l=l, nf=int(nf), guard=0)
+        # gate contacts on the channel side only, one bar instead of two and so less gate
+        # capacitance to the rails; the generator keeps both where the pitch is too tight
+        side = {"topc": 0} if self.polarity == "p" else {"botc": 0}
+        self.cell_name = GEN.request(model, w=self.finger_w, l=l, nf=int(nf), guard=0, **side)
 
     def fingers(self, count):
         return Mos(self.model, count * self.finger_w, self.l, count)
@@ -272,7 +315,8 @@ class Mos:
         self.height = self.y1 - self.y0
 
     def draw(self, x, y, gate_x, channel, rail, gate, drain, source):
-        TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
+        x, y = snap(x), snap(y)
+        add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         s0, s1 = self.strips[0][2] + y, self.strips[0][3] + y
         strap = min(1.0, max(0.3, (s1 - s0) / 4))
         middle = (s0 + s1) / 2
@@ -332,17 +376,11 @@ def pins(gate, drain, source):
 
 
 class Column:
-    """An nfet below the channel and a pfet above it, sharing the gate spine at the left."""
-
-    GAP = 1.2
+    """An nfet below the channel and a pfet above it, each with its gate, drain and source nets."""
 
     def __init__(self, nfet=None, pfet=None, n=None, p=None):
         self.nfet, self.pfet = nfet, pfet
         self.nets = {"n": n, "p": p}
-
-    def width(self):
-        devices = [d for d in (self.nfet, self.pfet) if d]
-        return 1.3 + max(d.width for d in devices) + self.GAP
 
 
 # passives
@@ -357,9 +395,11 @@ class Resistor:
         pads = sorted(shapes(cell, MET1), key=lambda b: (round(b[0][0], 2), b[0][1]))
         self.pads = [(pads[i], pads[i + 1]) for i in range(0, len(pads), 2)]
         self.width = self.x1 - self.x0
+        self.height = self.y1 - self.y0
 
     def draw(self, x, y, channel, rail, top, bottom):
-        TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
+        x, y = snap(x), snap(y)
+        add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         middle = len(self.pads) // 2
         for index, (low, high) in enumerate(self.pads):
             centre = (low[0][0] + low[1][0]) / 2 + x
@@ -389,18 +429,18 @@ class Mim:
         self.width = self.x1 - self.x0
         self.height = self.y1 - self.y0
 
-    def draw(self, x, y, channel, rail, top, bottom, upward=True):
-        TOP.add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
+    def draw(self, x, y, channel, rail, top, bottom):
+        x, y = snap(x), snap(y)
+        add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         # unrelated metal3 keeps 1.34 um from the capacitor
-        edge = (self.y1 + 1.6) if upward else (self.y0 - 1.6)
+        edge = self.y1 + 1.6
         plate = self.top_plate
         top_x = snap((plate[0][0] + plate[1][0]) / 2 + x)
-        inner = plate[1][1] if upward else plate[0][1]
-        rect(MET4, top_x - 0.3, inner + y - (0.5 if upward else -0.5), top_x + 0.3, edge + y)
+        rect(MET4, top_x - 0.3, plate[1][1] + y - 0.5, top_x + 0.3, edge + y)
         via3(top_x, edge + y)
         contact = self.bottom_contact
         bottom_x = snap((contact[0][0] + contact[1][0]) / 2 + x)
-        bottom_y = (self.y1 - 0.2) if upward else (self.y0 + 0.2)
+        bottom_y = self.y1 - 0.2
         for net, spine_x, start in ((top, top_x, edge + y), (bottom, bottom_x, bottom_y + y)):
             connect(net, spine_x, [start], channel, rail)
 
@@ -481,7 +521,9 @@ def build():
     check_all_placed()
 
     GEN.run()
-    columns = [clamp, dummy, *first, dummy_right, second, drive, load, third]
+    row = [dummy, *first, dummy_right]
+    stages = [second, third, drive, load]
+    columns = [clamp, *row, *stages]
     passives = [rf1, rf3, ra, cf, ca]
     for column in columns:
         for mosfet in (column.nfet, column.pfet):
@@ -492,11 +534,11 @@ def build():
 
     # vertical plan
     n_height = max([c.nfet.height for c in columns if c.nfet]
-                   + [rf3.y1 - rf3.y0, ra.y1 - ra.y0, ca.height + 1.2])
+                   + [rf3.y1 - rf3.y0, ra.y1 - ra.y0, ca.height + 1.2, cf.height + 1.2])
     p_height = max(c.pfet.height for c in columns if c.pfet)
     vss_y = RAIL / 2
     n_top = RAIL + 0.8 + n_height
-    channel = Channel(["vin", "clamp", "fb", "vrep_gate", "vrep", "va", "ga", "v1", "v2", "vo"])
+    channel = Channel(["vin", "clamp", "fb", "va", "ga", "v1", "vrep_gate", "vrep", "v2", "vo"])
     channel_bottom = n_top + 0.8 + RING + 0.3
     channel_top = channel.place(channel_bottom) + 0.3
     p_bottom = channel_top + RING + 0.18 + 0.8 + 0.5
@@ -504,75 +546,89 @@ def build():
     vdda_y = p_top + 0.8 + RAIL / 2
     rail = {"vss": vss_y, "vdda": vdda_y}
 
-    # left block: rf1 across the channel, cf above it
-    x = 0.6
-    rf1_x = x - rf1.x0
-    rf1_y = (channel_bottom + channel_top) / 2 - (rf1.y0 + rf1.y1) / 2
-    rf1.draw(rf1_x, rf1_y, channel, rail, top="vo", bottom="fb")
-    x += rf1.width + 1.2
-    cf_x = x - cf.x0
-    cf_y = channel_top + 1.6 - cf.y0
-    cf.draw(cf_x, cf_y, channel, rail, top="vo", bottom="fb", upward=False)
-    x += cf.width + 1.2
+    # a slot starts at the ring's outer edge, the gate spine 1.1 um in and the device 2.3 um in
+    def place(column, key, slot, gate_x=None):
+        mosfet = column.nfet if key == "n" else column.pfet
+        origin_y = (n_top - mosfet.y1) if key == "n" else (p_bottom - mosfet.y0)
 
-    # columns left to right
-    n_ring_x0 = x
-    p_ring_x0 = None
-    for column in columns:
-        gate_x = x + RING + 0.6
-        body_x = gate_x + 0.7
-        if column.pfet and p_ring_x0 is None:
-            p_ring_x0 = x
-        for key, mosfet in (("n", column.nfet), ("p", column.pfet)):
-            if not mosfet:
-                continue
-            origin_x = body_x - mosfet.x0 + RING
-            origin_y = (n_top - mosfet.y1) if key == "n" else (p_bottom - mosfet.y0)
-            mosfet.draw(origin_x, origin_y, gate_x, channel, rail, **column.nets[key])
-        x += column.width()
-        column.right = x
-    third_n_right = third.right - third.width() + 1.3 + third.nfet.width + RING + 1.0
+        def draw(shift):
+            origin_x = slot + shift + 2.3 - mosfet.x0
+            mosfet.draw(origin_x, origin_y, gate_x or slot + shift + 1.1, channel, rail, **column.nets[key])
+
+        return slot + settle(draw) + 2.5 + mosfet.width
+
+    def place_passive(passive, x, y, **nets):
+        shift = settle(lambda s: passive.draw(x + s - passive.x0, y - passive.y0, channel, rail, **nets))
+        return x + shift + passive.width
+
+    # input edge: rf1 across the channel, its fb end low, beside the first stage
+    edge_x = 0.45
+    x = 1.5
+    rf1_y = (channel_bottom + channel_top) / 2 - (rf1.y0 + rf1.y1) / 2
+    rf1.draw(x - rf1.x0, rf1_y, channel, rail, top="vo", bottom="fb")
+    ring_x0 = x + rf1.width + 1.2
+    for net in ("vin", "clamp", "fb"):
+        channel.reach[net].append(edge_x)
+
+    # first-stage pfets in a row, a dummy at each end
+    x = ring_x0
+    for column in row:
+        column.gate_x = x + 1.1
+        x = place(column, "p", x)
+    row_right = x
 
     # replica strap: gate to drain
-    strap_x = first[2].right - Column.GAP - 0.6
+    strap_x = first[2].gate_x + 0.8
     channel.tap("vrep_gate", strap_x)
     channel.tap("vrep", strap_x)
     spine("vrep", strap_x, channel.y["vrep_gate"], channel.y["vrep"])
 
-    # right block under the third-stage pfet: rf3, ra, ca
-    x = third_n_right
-    rf3.draw(x - rf3.x0, n_top - rf3.y1, channel, rail, top="v2", bottom="vo")
-    x += rf3.width + 1.2
-    ra.draw(x - ra.x0, n_top - ra.y1, channel, rail, top="v2", bottom="ga")
-    x += ra.width + 1.5
-    ca.draw(x - ca.x0, RAIL + 1.5 - ca.y0, channel, rail, top="ga", bottom="vss")
-    x += ca.width + 1.0
-    right = max(x, third.right) + RING
+    # under the row: cf, the clamp, then the first-stage nfets in the same order as their pfets
+    # unrelated metal3 keeps 1.34 um from the capacitor, so the clamp slot starts 0.6 um past it
+    x = place_passive(cf, ring_x0 + 1.1, RAIL + 1.5, top="vo", bottom="fb") + 0.6
+    x = place(clamp, "n", x)
+    for column in row:
+        x = place(column, "n", x)
+    x = max(x, row_right)
+
+    # later stages, rf3 under the third stage's pfet, ra and ca under the driver's
+    for column in stages:
+        p_end = place(column, "p", x)
+        n_end = place(column, "n", x, gate_x=x + 1.1)
+        if column is third:
+            n_end = place_passive(rf3, n_end + 0.3, n_top - rf3.height, top="v2", bottom="vo") + 0.2
+        if column is drive:
+            ca_x = place_passive(ra, n_end + 0.3, n_top - ra.height, top="v2", bottom="ga") + 1.5
+            n_end = place_passive(ca, ca_x, RAIL + 1.5, top="ga", bottom="vss") + 1.0
+        x = max(p_end, n_end)
+    right = x + RING
 
     # guard rings and rails
-    tap_ring(n_ring_x0, 0, right, n_top + 0.8 + RING, RAIL, RING, PSDM)
-    rail_stack(n_ring_x0, right, vss_y)
+    tap_ring(ring_x0, 0, right, n_top + 0.8 + RING, RAIL, RING, PSDM)
+    rail_stack(ring_x0, right, vss_y)
     rect(MET3, 0, 0, right, RAIL)
     WIRES.append((MET3, "vss", 0, 0, right, RAIL))
     p_ring_y0 = p_bottom - 0.8 - RING
-    tap_ring(p_ring_x0, p_ring_y0, right, vdda_y + RAIL / 2, RING, RAIL, NSDM)
-    rect(NWELL, p_ring_x0 - 0.18, p_ring_y0 - 0.18, right + 0.18, vdda_y + RAIL / 2 + 0.18)
-    rail_stack(p_ring_x0, right, vdda_y)
-    rect(MET3, p_ring_x0, vdda_y - RAIL / 2, right, vdda_y + RAIL / 2)
-    WIRES.append((MET3, "vdda", p_ring_x0, vdda_y - RAIL / 2, right, vdda_y + RAIL / 2))
+    tap_ring(ring_x0, p_ring_y0, right, vdda_y + RAIL / 2, RING, RAIL, NSDM)
+    rect(NWELL, ring_x0 - 0.18, p_ring_y0 - 0.18, right + 0.18, vdda_y + RAIL / 2 + 0.18)
+    rail_stack(ring_x0, right, vdda_y)
+    rect(MET3, ring_x0, vdda_y - RAIL / 2, right, vdda_y + RAIL / 2)
+    WIRES.append((MET3, "vdda", ring_x0, vdda_y - RAIL / 2, right, vdda_y + RAIL / 2))
 
     channel.draw()
     check_wires()
 
     # ports
-    for net in ("vin", "fb", "clamp", "vo", "vrep"):
+    for net in ("vin", "fb", "clamp"):
+        label(MET2, net, edge_x, channel.y[net], 0.3, TRACK)
+    for net in ("vo", "vrep"):
         xs = channel.reach[net]
         label(MET2, net, (min(xs) + max(xs)) / 2, channel.y[net], 0.3, TRACK)
     for net in ("v1", "v2", "va", "ga"):
         xs = channel.reach[net]
         label(MET2, net, (min(xs) + max(xs)) / 2, channel.y[net], 0.3, TRACK, pin=False)
     label(MET3, "vss", right / 2, vss_y, 1.0, RAIL)
-    label(MET3, "vdda", (p_ring_x0 + right) / 2, vdda_y, 1.0, RAIL)
+    label(MET3, "vdda", (ring_x0 + right) / 2, vdda_y, 1.0, RAIL)
 
     GEN.library.add(TOP)
     GEN.library.write_gds(str(OUT / "tia_core.gds"))
