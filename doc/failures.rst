@@ -285,3 +285,27 @@ Miller capacitance between vin and v1
    the vin track is at the far edge of the channel. That left 8.1 fF (commit
    aae32ca), most of it in the generated pfets, where each 1 µm finger has its
    own gate contact facing a drain strip.
+   Gate contacts on the channel side only (commit 249adc9) brought it to
+   5.7 fF, and vin's wiring fell from 40 to 31 fF.
+
+Spines too close after a resize
+   With the netlist's present sizes, the core at commit 6ba9f62 failed DRC
+   in three places. The replica strap's via2 landed 0.03 µm from a drain
+   spine's via and merged with it (via2.1a_b), and an nfet and a pfet spine
+   of the driver and of the third stage met the same track too close
+   together (via2.2, m3.2). Spine positions followed from the device widths
+   alone, so any resize could bring two of them together. Each device is now drawn at the first
+   shift to the right at which its spines keep 0.3 µm of met3 from every
+   spine already drawn, and the replica strap sits 0.8 µm right of the
+   replica's gate spine.
+
+Cell origins off the grid
+   A trial that spread the first-stage nfets at a computed pitch put their
+   cell origins between grid points, and KLayout reported off-grid vertices
+   on every layer of those cells. Every cell origin is now snapped to the
+   5 nm grid.
+
+Wire check tripped at exactly the spacing
+   Two spines of RF3 lie exactly 0.3 µm apart, and at a new position their
+   edges compared unequal in floating point, so the drawing script reported
+   v2 touching vo. Both spacing checks now allow 1 nm.
