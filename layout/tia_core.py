@@ -101,7 +101,6 @@ def check_all_placed():
 class Generator:
     def __init__(self):
         self.requests = {}
-        self.library = gdstk.Library("tia_core", unit=1e-6, precision=1e-9)
 
     def request(self, model, **params):
         name = model.replace("sky130_fd_pr__", "") + "_" + "_".join(
@@ -133,7 +132,6 @@ class Generator:
         for name in self.requests:
             source = gdstk.read_gds(str(OUT / f"{name}.gds"))
             cell = next(c for c in source.top_level() if c.name == name)
-            self.library.add(cell)
             self.cells[name] = cell
 
 
@@ -520,9 +518,14 @@ def build():
     ca = Mim(**{k: device("tia_core", "xca", MIM)["params"][k] for k in ("w", "l")})
     check_all_placed()
 
+    # a later stage's pfet with an even finger count is drawn as two halves, one above the other
+    stages = [second, third, drive, load]
+    folded = [column for column in stages if column.pfet.nf % 2 == 0]
+    for column in folded:
+        column.pfet = column.pfet.fingers(column.pfet.nf // 2)
+
     GEN.run()
     row = [dummy, *first, dummy_right]
-    stages = [second, third, drive, load]
     columns = [clamp, *row, *stages]
     passives = [rf1, rf3, ra, cf, ca]
     for column in columns:
@@ -543,13 +546,16 @@ def build():
     channel_top = channel.place(channel_bottom) + 0.3
     p_bottom = channel_top + RING + 0.18 + 0.8 + 0.5
     p_top = p_bottom + p_height
+    upper_bottom = p_top + 0.8
+    if folded:
+        p_top = upper_bottom + max(c.pfet.height for c in folded)
     vdda_y = p_top + 0.8 + RAIL / 2
     rail = {"vss": vss_y, "vdda": vdda_y}
 
     # a slot starts at the ring's outer edge, the gate spine 1.1 um in and the device 2.3 um in
-    def place(column, key, slot, gate_x=None):
+    def place(column, key, slot, gate_x=None, bottom=p_bottom):
         mosfet = column.nfet if key == "n" else column.pfet
-        origin_y = (n_top - mosfet.y1) if key == "n" else (p_bottom - mosfet.y0)
+        origin_y = (n_top - mosfet.y1) if key == "n" else (bottom - mosfet.y0)
 
         def draw(shift):
             origin_x = slot + shift + 2.3 - mosfet.x0
@@ -594,6 +600,8 @@ def build():
     # later stages, rf3 under the third stage's pfet, ra and ca under the driver's
     for column in stages:
         p_end = place(column, "p", x)
+        if column in folded:
+            place(column, "p", p_end - 2.5 - column.pfet.width, bottom=upper_bottom)
         n_end = place(column, "n", x, gate_x=x + 1.1)
         if column is third:
             n_end = place_passive(rf3, n_end + 0.3, n_top - rf3.height, top="v2", bottom="vo") + 0.2
@@ -630,8 +638,10 @@ def build():
     label(MET3, "vss", right / 2, vss_y, 1.0, RAIL)
     label(MET3, "vdda", (ring_x0 + right) / 2, vdda_y, 1.0, RAIL)
 
-    GEN.library.add(TOP)
-    GEN.library.write_gds(str(OUT / "tia_core.gds"))
+    # a folded pfet leaves its whole-size cell unused, so only the cells drawn are written
+    library = gdstk.Library("tia_core", unit=1e-6, precision=1e-9)
+    library.add(TOP, *TOP.dependencies(True))
+    library.write_gds(str(OUT / "tia_core.gds"))
     (x0, y0), (x1, y1) = TOP.bounding_box()
     print(f"tia_core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {OUT / 'tia_core.gds'}")
 
