@@ -286,7 +286,8 @@ Miller capacitance between vin and v1
    aae32ca), most of it in the generated pfets, where each 1 µm finger has its
    own gate contact facing a drain strip.
    Gate contacts on the channel side only (commit 249adc9) brought it to
-   5.7 fF, and vin's wiring fell from 40 to 31 fF.
+   5.7 fF, and vin's wiring fell from 40 to 31 fF. With the later stages'
+   pfets folded (commit 6955104) it is 5.9 fF.
 
 Spines too close after a resize
    With the netlist's present sizes, the core at commit 6ba9f62 failed DRC
