@@ -177,6 +177,31 @@ Buffer resistor ratio
    gave +0.67 to +3.3 dB. With low-threshold devices the ratio is 1.32 and
    the buffer gains -0.1 to +0.4 dB at every corner.
 
+Unity-gain active inverter of the earlier flavours
+   A driver and a diode-connected load of one size, with lvt nfets and
+   standard pfets at l=0.15, rested va only 0.27 V below vin at ss_cold, and
+   the load pfet's current grew as va fell under the clamp current. In
+   scratch runs of the pulse stimulus on the schematic core, the 1.5 mA pulse
+   was 6.6 to 7.3 ns wide at ss_cold_rlow for devices of 8 to 48 µm.
+
+Rest level set by the pfet-to-nfet ratio
+   Halving the pfets of both halves lowered va to 0.40 V below vin at
+   ss_cold and gave 6.2 ns there in a scratch run, but the gain at rest rose
+   to -2.0 to -2.4. At ss, 1.62 V and -40 °C only one device of each half
+   conducts well, so ga and va, which sit on either side of the trip point,
+   see unequal transconductances.
+
+Long-channel active inverter
+   hvt pfets with lvt nfets at l=0.5 held the gain within -0.83 to -0.94
+   and va about 0.5 V below vin at ss_cold. The driver nfet, in triode once va
+   is low, could not sink the clamp current against the load pfet, and the
+   pulse was 6.4 to 6.5 ns wide at ss_cold_rlow and at tt in scratch runs.
+   The driver and the load now use lvt nfets at l=0.25 and hvt pfets at
+   l=0.35 with 4 µm fingers, for a gain of -1.12 to -1.19 at rest, and the
+   clamp is 320 µm wide. The pulse is 6.15 ns wide at ss_cold_rlow on the
+   extracted core (signoff sim of pulse), and vout falls 32 mV below its base
+   after the pulse at ff_cold_rhigh (signoff sim of pulse_train).
+
 Calibration logic, power switches and top level
 -----------------------------------------------
 

@@ -35,19 +35,20 @@ xrf3 v2 vo vss sky130_fd_pr__res_high_po_1p41 l=1.5
 xcf vo fb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * active inverter
-* 3.45 kohm with the driver gate and 20 fF gives the active path its own pole near 220 MHz
-xra v2 ga vss sky130_fd_pr__res_high_po_0p35 l=2.5
+* 2.46 kohm with the driver gates and 20 fF give the active path its own pole near 130 MHz
+xra v2 ga vss sky130_fd_pr__res_high_po_0p35 l=1.5
 xca ga vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* driver five times the diode-connected load, a gain of -2.7 to -4.1 at rest, because at ss_cold
-* v2 rises only 0.15 V in limiting and va must still fall far enough for the clamp to sink 1.5 mA
-* standard pfets, weakest at ss and -40 C, so that va rests 0.40 V below vin at ss_cold and
-* 0.09 V at ff_hot, where a lower va would keep the clamp on after a pulse
-xna va ga vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpa va ga vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=80 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnl va va vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl va va vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* driver and diode-connected load of one size, a gain of -1.12 to -1.19 at rest
+* hvt pfets at l=0.35 and lvt nfets at l=0.25 rest va 0.52 V below vin at ss_cold but 0.30 V
+* at ff_hot, so the clamp takes over at ss_cold, where v2 rises only 0.15 V in limiting
+* about 1 mA at ss_cold, so the driver sinks the clamp current with va near 0.2 V
+xna va ga vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpa va ga vdda vdda sky130_fd_pr__pfet_01v8_hvt w=192 l=0.35 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xnl va va vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpl va va vdda vdda sky130_fd_pr__pfet_01v8_hvt w=192 l=0.35 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * clamp
-xclamp clamp clamp va vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* wide, so that 1.2 mA at ss_cold needs vin only about 0.8 V above va
+xclamp clamp clamp va vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 .ends tia_core
