@@ -240,7 +240,12 @@ Verilog-A model, the logic's own bench and its flow.
      - serious
      - The 1.5 mA pulse was 6.476 ns wide at ss_cold_rlow because the input
        node rose to 1.3 to 1.7 V before the clamp held it.
-     - ACTIVE_FIX
+     - The active inverter is a unity-gain inverter (gain -1.12 to -1.19 at
+       rest) with a driver and diode-connected load of one size: lvt nfets at
+       l=0.25 and hvt pfets, so va rests 0.30 to 0.52 V below vin and the
+       clamp (nfet_01v8, w=320) takes over early. A driver five times its load
+       also met the width but departed from the specification's unity-gain
+       inverter. On the extracted core the width is 6.15 ns at ss_cold_rlow.
      - pulse at the five corners on the extracted core, pulse_train
    * - R26
      - minor
