@@ -351,8 +351,8 @@ Verilog-A model, the logic's own bench and its flow.
 Departures from the plan
 ------------------------
 
-Simulation of the first cut overrode the plan in the places below. Each was
-found in ``signoff sim`` runs of the benches named, on the schematic.
+Simulation overrode the plan in the places below. Each was found in
+``signoff sim`` runs of the benches named.
 
 .. list-table::
    :header-rows: 1
@@ -362,27 +362,26 @@ found in ``signoff sim`` runs of the benches named, on the schematic.
      - Simulated design and reason
      - Bench
    * - Main loop gain near 10 at every corner
-     - 27.5 dB at tt and 12.6 dB at ss_cold. The inverters starve at ss,
-       1.62 V and -40 °C, so every stage is sized there, and a 53 fF capacitor
-       across RF1 holds the margin at tt and ff_hot.
+     - 19.4 to 25.3 dB at 1 MHz on the schematic, with low-threshold
+       inverters. Standard devices starve at ss, 1.62 V and -40 °C and spread
+       the gain by 20 dB. A 34 fF capacitor across RF1 holds the margin.
      - loop, ac
    * - Buffer resistor ratio near 1.15
-     - 1.83, with a buffer gain of -1.4 at tt, so the transimpedance holds at
-       ss_cold.
+     - 1.32 with a low-threshold inverter, for a gain of -0.1 to +0.36 dB.
      - ac (``buffer_gain_db``)
    * - DAC step of 4.4 mV at 27 °C
-     - 5.0 mV, so the span holds 45 mV at ss_cold, where the loop gain is
-       lowest.
+     - 5.5 mV at tt, so the span holds at least 49.5 mV at ss_cold_rlow,
+       where the loop gain is lowest.
      - dac
    * - Bias 20 µA, DAC up to 35 µA
-     - Bias 87 µA and DAC 63 µA at tt, both steady, because off units are
-       steered to a dump node and each bias line carries 33 µA.
-     - enable (``power_mw``)
+     - Bias 68 to 133 µA settled, both bias lines steady, because off units
+       are steered to a dump node.
+     - startup, enable (``power_mw``)
    * - Comparator 50 µA during a search
      - 30 µA at tt, of which 22 µA is the steady preamplifier added against
        kickback.
      - calibrate
-   * - Core 5.6 mA
-     - 4.9 mA at tt and 13.8 mA at ff_hot. Active power is 11.9 mW at tt
-       against the 20 mW limit, which holds at tt alone.
+   * - Core 5.6 mA, 13.1 mW in all
+     - About 15.9 mW at tt against the 20 mW limit, which holds at tt alone.
+       The unity-gain active inverter draws 2.35 mA of it.
      - enable

@@ -15,47 +15,61 @@ nought-echo is the receiver front end of a short-range LiDAR chip, delivered as 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because no block is drawn yet. They were taken from the signoff report of one `.ci/run` in a clean clone of commit 041e834 (build/signoff/tia/spec/table.md of that run). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every row is simulated with tia_core extracted from its drawn layout (capacitance only) and the other blocks on the schematic. The table below was written by `tools/results.py` from the signoff report of one `.ci/run` in a clean clone of commit f487f6f (build/signoff/tia/spec/values.csv of that run). Each cell is the figure nearest its limit at that corner, over the seeds where a row has them. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -40 °C, resistors and capacitors low), ff_cold_rhigh (ff, 1.98 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Transimpedance at 1 MHz | ≥ 64 dBΩ | 71.0 | 68.5 | 68.7 | ac |
-| -3 dB bandwidth | ≥ 200 MHz | 832 | 313 | 820 | ac |
-| Input-referred noise, 1 to 200 MHz (worst of codes 0, 16, 31) | ≤ 141 nA | 66.2 | 61.9 | 77.9 | noise |
-| Output width, 1.5 mA 5 ns pulse | 3.5 to 6.5 ns | 5.99 | 6.46 | 5.77 | pulse |
-| Main-loop phase margin, active path off | ≥ 45° | 56.4 | 85.0 | 101 | loop |
-| Loop phase margin, active path on (0 to 1.5 mA) | ≥ 45° | 56.4 | 54.1 | 69.9 | loop |
-| Active-loop phase margin at the clamp | ≥ 45° | 74.6 | 180 | 80.6 | loop |
-| Buffer loop phase margin | ≥ 45° | 80.3 | 83.6 | 96.9 | loop |
-| Bias start-up (step, toggle, slow ramp) | ≤ 200 ns | 154 | 145 | 93.5 | startup |
-| Trim span above mid-code | ≥ 45 mV | 74.6 | 48.7 | 90.3 | dac |
-| Trim span below mid-code | ≥ 45 mV | 80.7 | 52.8 | 98.3 | dac |
-| Trim step | reported | 5.01 | 3.27 | 6.09 | dac |
-| Output DC from replica after calibration, worst of 10 seeds | ≤ 15 mV | 4.29 | 5.65 | 6.01 | calibrate |
-| Untrimmed output DC from replica, worst of 10 seeds | reported | 10.5 | 6.70 | 18.1 | calibrate |
-| Calibration done after enable, latest of 10 seeds | ≤ 1500 ns (stretch) | 591 | 591 | 591 | calibrate |
-| Output DC within 10 mV after enable, codes 0 and 31 | ≤ 200 ns | 99.9 | 130 | 84.4 | enable |
-| Active supply power | ≤ 20 mW at tt | 11.9 | – | – | enable |
-| Power-down current at 85 °C, analog only | ≤ 5 µA (stretch) | 0.016 | 0.023 | 0.011 | enable |
-| Whole circuit after calibration, 10 µA step | ≥ 64 dBΩ | 71.0 | 68.8 | 68.7 | whole |
+| Row | Limit | Unit | tt | ss_cold | ss_cold_rlow | ff_cold_rhigh | ff_hot |
+|---|---|---|---|---|---|---|---|
+| enable_start_vbn_mv | ≤ 10 | mV | 0.0008172 | 0.001244 | 0.001229 | 0.0005978 | 0.00135 |
+| enable_start_vbp_mv | ≤ 10 | mV | 1.292 | 0.09188 | 0.003202 | 0.2983 | 3.987 |
+| smoke_failures | ≤ 0 |  | 0 | – | – | – | – |
+| zt_dbohm | ≥ 64 | dBOhm | 69 | 69.81 | 66.74 | 70.18 | 67.26 |
+| bw_mhz | ≥ 200 | MHz | 598.6 | 563.3 | 665.7 | 514.1 | 461.6 |
+| noise_na | ≤ 141 | nA | 67.14 | 57.99 | 68.33 | 56.15 | 79.47 |
+| pulse_width_ns | 3.5 to 6.5 | ns | 6.005 | 6.121 | 6.144 | 5.696 | 5.881 |
+| pm_off_deg | ≥ 45 | deg | 83.9 | 73.72 | 69.58 | 97.77 | 91.48 |
+| pm_on_deg | ≥ 45 | deg | 83.36 | 73.72 | 69.58 | 75.48 | 89.59 |
+| pm_active_deg | ≥ 45 | deg | 180 | 180 | 180 | 80.92 | 180 |
+| pm_buffer_deg | ≥ 45 | deg | 66.5 | 63.21 | 65.78 | 71.14 | 74.23 |
+| startup_ns | ≤ 200 | ns | 105 | 130.5 | 112.5 | 92.09 | 79.86 |
+| dac_span_up_mv | ≥ 45 | mV | 93.55 | 68.91 | 67 | 82.31 | 113.4 |
+| dac_span_down_mv | ≥ 45 | mV | 99.34 | 74.51 | 73.78 | 87.53 | 117.9 |
+| dac_step_mv | reported | mV | 6.222 | 4.627 | 4.541 | 5.478 | 7.46 |
+| cal_offset_mv | ≤ 15 | mV | 8.545 | 5.735 | 5.752 | 4.926 | 6.001 |
+| raw_offset_mv | reported | mV | 13 | 10.08 | 9.956 | 16.52 | 19 |
+| cal_time_ns | ≤ 1500 | ns | 590.6 | 590.6 | 590.6 | 590.6 | 590.6 |
+| settle_ns | ≤ 200 | ns | 95.37 | 123.6 | 101.5 | 84.55 | 81.87 |
+| power_mw | ≤ 20 | mW | 15.91 | – | – | – | – |
+| pd_current_ua | ≤ 5 | uA | 0.002012 | 0.01487 | 0.01487 | 0.005261 | 0.005233 |
+| function_tt | ≥ 64 | dBOhm | 69 | – | – | – | – |
+| function | ≥ 64 | dBOhm | 69 | 69.78 | 66.7 | 70.18 | 67.26 |
 
-At ss_cold the active loop stays below unity gain wherever the clamp conducts (its largest gain is -18.7 dB), so it has no crossover, and the loop bench prints 180° with the loop gain beside it. The power-down current covers the analog blocks, the headers and the kit cells of the top level, but not the logic, whose supply current ngspice's d_cosim does not model.
+Where the active loop stays below unity gain at every conducting point, the loop bench prints 180° for pm_active_deg with its largest gain beside it. The power-down current covers the analog blocks, the headers and the kit cells of the top level, but not the logic, whose supply current ngspice's d_cosim does not model.
 
-Not measured yet: the rows on the extracted core (the core is not drawn), the Verilog-A model and its agreement, threshold-crossing walk, the self-checking logic bench, the reset test and the logic's OpenROAD flow. The crossings of the specification's ranges have not been run as kept runs. Each of these stands in signoff/pending with its reason.
+The drawn core (doc/tia_core_layout.png) measures 150.0 by 35.9 µm (5378 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, and the core's bandwidth row. The untrimmed and calibrated offsets over 100 seeds are in doc/mismatch.md, and the crossings of the specification's ranges outside the five corners are run by `make crossings` into doc/crossings.md. Both are open items until they are run on the final design (signoff/pending).
+
+Not built yet: the Verilog-A model and its agreement, threshold-crossing walk, the self-checking logic bench, the reset test, the logic's OpenROAD flow and the datasheet. Each stands in signoff/pending with its reason.
 
 ## Use
 
-All set-up on a fresh machine of this kind is done by `tools/setup.sh` (apt and pip packages, and a check that signoff, ngspice, Icarus and the SKY130 kit are installed). The main job runs the whole circuit at the typical corner (enable, calibration, a 10 µA step and a 1.5 mA pulse) and prints its figures:
+All set-up on a fresh machine of this kind is done by `tools/setup.sh`. It installs the apt packages, makes a Python virtual environment in .venv (pytest, numpy, gdstk and matplotlib come from the Python registry, and a system python3 refuses pip installs), and checks that signoff, ngspice, Icarus, Magic, Netgen, KLayout and the SKY130 kit are installed. `make` compiles the logic for d_cosim and draws the core into build/layout/tia_core.gds. The main job runs the whole circuit at the typical corner (enable, calibration, a 10 µA step and a 1.5 mA pulse) and prints its figures:
 
     bash tools/setup.sh && make whole
 
-The tests (pytest of the project's own tools, the Icarus smoke run of the logic, then `signoff run signoff/tia.toml` whole, and the list of open items) run with:
+The tests (pytest of the project's own tools and bench measurements, the Icarus smoke run of the logic, then `signoff run` whole on every configuration in signoff/, and the list of open items) run with:
 
     bash tools/setup.sh && make check
 
-CI runs `.ci/run`, which does exactly that. A whole run took 3 min 4 s of wall time on 8 cores (19.7 CPU minutes) for commit 041e834.
+CI runs `.ci/run`, which does exactly that. A whole run took 9 min 32 s of wall time on 8 cores (58 CPU minutes) for commit f487f6f, with SIGNOFF PASS for core and SIGNOFF OPEN for tia, whose six failing rows are all open items.
 
-`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing, and `make corners BENCH=ac` runs it at tt, ss_cold and ff_hot in turn. `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 (lengths 0.15 to 1 µm at tt, ss and ff) into build/gmid.
+| Target | What it runs |
+|---|---|
+| `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
+| `make corners BENCH=ac` | one bench at the five corners in turn |
+| `make layout` | draws the core from layout/tia_core.py |
+| `make pulses` | the pulse-train bench at the five corners (widths, undershoot and recovery after 1.5 mA) into build/pulses.txt |
+| `make mismatch` | 100 fixed seeds of the calibrate bench at ss_cold_rlow and ff_hot, with the offset and dac benches, into doc/mismatch.md |
+| `make crossings` | the benches at ss and ff at 1.62 V and 85 °C with either resistor corner, and tt at -40 and 85 °C, into doc/crossings.md |
+| `make tables` | the gm/ID tables of nfet_01v8 and pfet_01v8 into build/gmid |
 
 ## Ports of tia_top
 
@@ -86,7 +100,8 @@ The project needs `signoff`, the sign-off command installed on these machines. I
 | spice/ | One leaf subcircuit a file (tia_core, tia_buffer, tia_bias, tia_dac, tia_comparator, tia_power), and the two netlists above them (tia_analog, tia_top) |
 | rtl/ | tia_cal (SAR calibration logic), its d_cosim wrapper and the Icarus smoke bench |
 | benches/ | Plain ngspice testbenches, one a bench of signoff/tia.toml |
-| signoff/ | The sign-off configuration, the locked limits and the open items |
-| tools/ | gm/ID table generator and set-up script |
-| tests/ | Tests of the project's own tools, and planted faults |
-| doc/ | Design review table and design failure notes |
+| signoff/ | The sign-off configurations (tia.toml for every row, core.toml for the drawn core), the locked limits and the open items |
+| layout/ | The gdstk script that draws tia_core from Magic's kit device generators, and its picture script |
+| tools/ | gm/ID table generator, set-up script, and the generators of the mismatch, crossings and results tables |
+| tests/ | Tests of the project's own tools and of the benches' measurement code on stand-in networks (tests/cases), and planted faults |
+| doc/ | Design review table, design failure notes, mismatch table and layout picture |
