@@ -25,7 +25,7 @@ corners: all
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
 
-pulses:
+pulses: all
 	mkdir -p build
 	rm -f build/pulses.txt
 	for corner in $(CORNERS); do \
