@@ -39,3 +39,22 @@ def test_unknown_row_fails(tmp_path):
     values.write_text("row,where,value,unit,netlist\nno_such_row,tt,1,mV,schematic\n")
     with pytest.raises(SystemExit):
         results.table(values, "signoff/tia.toml")
+
+
+def test_summary_names_worst_corner_and_source(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "zt_dbohm,tt,69.05,dBOhm,schematic\n"
+                      "zt_dbohm,ss_cold_rlow,66.79,dBOhm,schematic\n"
+                      "zt_dbohm,ff_hot,67.20,dBOhm,schematic\n"
+                      "smoke_failures,tt,0,,schematic\n")
+    text = results.summary(values, "signoff/tia.toml")
+    assert "| zt_dbohm | ≥ 64 | dBOhm | 66.79 | ss_cold_rlow | transistors, tia_core extracted" in text
+    assert "| smoke_failures | ≤ 0 |  | 0 | tt | RTL in Icarus |" in text
+
+
+def test_summary_garbled_value_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nzt_dbohm,tt,sixty,dBOhm,schematic\n")
+    with pytest.raises(ValueError):
+        results.summary(values, "signoff/tia.toml")

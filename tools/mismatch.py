@@ -8,6 +8,11 @@ import subprocess
 import sys
 import tomllib
 
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "mismatch"
 CORNERS = ["ss_cold_rlow", "ff_hot"]
@@ -82,12 +87,30 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def plot(offsets, path):
+    fig, axes = plt.subplots(1, len(offsets), figsize=(6.4, 3.2), dpi=100, sharey=True)
+    bins = [edge - 40 for edge in range(0, 81, 2)]
+    for axis, (corner, samples) in zip(axes, offsets.items()):
+        axis.hist([sample[0] for sample in samples], bins=bins, alpha=0.6, label="before")
+        axis.hist([sample[1] for sample in samples], bins=bins, alpha=0.6, label="after")
+        axis.axvspan(-15, 15, color="0.92", zorder=0)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vo - vrep (mV)")
+    axes[0].set_ylabel("Seeds")
+    axes[0].legend(fontsize=8)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--config", default="signoff/tia.toml")
     parser.add_argument("--out", default="doc/mismatch.md")
+    parser.add_argument("--plot", default="doc/plots/offset.png")
     parser.add_argument("--reuse", action="store_true", help="write the table from the runs already in build/mismatch")
     args = parser.parse_args()
 
@@ -98,9 +121,10 @@ def main():
             simulate(corner, args.samples, args.cores, args.config)
     made_by, source = (RUNS / "made_by.txt").read_text().splitlines()
 
-    rows, parts = [], []
+    rows, parts, offsets = [], [], {}
     for corner in CORNERS:
         samples = samples_of(RUNS / corner / "spec" / "calibrate")
+        offsets[corner] = samples
         if len(samples) != args.samples:
             raise RunError(f"{corner}: {len(samples)} samples read of {args.samples}")
         step = step_of(RUNS / f"{corner}_dac" / "spec" / "values.csv")
@@ -145,6 +169,7 @@ def main():
         "",
     ]
     (ROOT / args.out).write_text("\n".join(text))
+    plot(offsets, ROOT / args.plot)
     return 0
 
 

@@ -6,6 +6,12 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = {
+    "model": "Verilog-A model, parameters from the transistors at that corner",
+    "logic": "RTL in Icarus and Verilator",
+    "smoke": "RTL in Icarus",
+    "flow": "routed logic, OpenSTA",
+}
 CORNERS = ["tt", "ss_cold", "ss_cold_rlow", "ff_cold_rhigh", "ff_hot"]
 
 
@@ -57,12 +63,37 @@ def table(values_csv, config):
     return "\n".join(lines)
 
 
+def source_of(row):
+    bench = row["figure"].split(".")[0]
+    return SOURCES.get(bench, "transistors, tia_core extracted, other blocks on the schematic")
+
+
+def summary(values_csv, config):
+    """One line a row: the figure nearest its limit over every corner and seed, where it fell, and its source."""
+    rows = specs(config)
+    figures = {}
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] not in rows:
+                raise SystemExit(f"results: unexpected record {record}")
+            figures.setdefault(record["row"], []).append((float(record["value"]), record["where"]))
+    lines = ["| Row | Limit | Unit | Worst | At | Source |", "|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        if name not in figures:
+            continue
+        value = worst(row, [figure[0] for figure in figures[name]])
+        where = next(figure[1] for figure in figures[name] if figure[0] == value)
+        lines.append(f"| {name} | {limit_of(row)} | {row.get('unit', '')} | {value:.4g} | {where} | {source_of(row)} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--values", default="build/signoff/tia/spec/values.csv")
     parser.add_argument("--config", default="signoff/tia.toml")
+    parser.add_argument("--summary", action="store_true", help="one line a row with its worst corner and source")
     args = parser.parse_args()
-    print(table(ROOT / args.values, args.config))
+    print((summary if args.summary else table)(ROOT / args.values, args.config))
     return 0
 
 
