@@ -11,7 +11,7 @@ all: logic layout
 
 logic:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv
+	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv rtl/tia_clock_gate.sv
 
 layout:
 	$(PYTHON) layout/tia_core.py

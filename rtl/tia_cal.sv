@@ -32,6 +32,8 @@ module tia_cal (
   logic [2:0] index;
   logic [4:0] code;
   logic       compare_enable;
+  logic       compare_clk;
+  logic       compare_hold;
 
   // request reset, asserted with cal_req, released on the clock
   always_ff @(posedge clk or posedge cal_req)
@@ -41,13 +43,13 @@ module tia_cal (
   assign reset = ~request_sync[1];
 
   // register clock gate, open while a request is pending
-  // reset forces the latch open, since with the clock stopped high it would
-  // otherwise keep its power-up value.
-  always_latch
-    if (reset) sar_enable <= 1'b1;
-    else if (!clk) sar_enable <= ~done;
+  assign sar_enable = ~done;
 
-  assign sar_clk = clk & sar_enable;
+  tia_clock_gate sar_gate (
+      .clk      (clk),
+      .enable   (sar_enable),
+      .gated_clk(sar_clk)
+  );
 
   // enable synchroniser and settling wait
   // en low clears both at once, so a drop shorter than a clock period
@@ -103,11 +105,22 @@ module tia_cal (
     else if (valid && state == FINISH) done <= 1'b1;
 
   // comparator clock gate, evaluate in the first half of a decision cycle
-  always_latch
-    if (reset) compare_enable <= 1'b0;
-    else if (!clk) compare_enable <= valid && state == SETTLE;
+  assign compare_enable = valid && state == SETTLE;
 
-  assign cmp_clk = clk & compare_enable;
+  tia_clock_gate compare_gate (
+      .clk      (clk),
+      .enable   (compare_enable),
+      .gated_clk(compare_clk)
+  );
+
+  // the gating cell keeps an unknown state while the clock is stopped high,
+  // so cmp_clk is held low through reset. the hold is released on a falling
+  // edge, while the gated clock is low, to avoid a glitch.
+  always_ff @(negedge clk or posedge reset)
+    if (reset) compare_hold <= 1'b1;
+    else compare_hold <= 1'b0;
+
+  assign cmp_clk = compare_clk & ~compare_hold;
 
   // sign-magnitude decode
   assign trim   = code;

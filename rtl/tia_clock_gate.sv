@@ -1,0 +1,25 @@
+`timescale 1ns / 1ps
+
+// synthesis places the kit's gating cell, and simulation a latch and an AND
+// gate that behave as it does
+module tia_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate_cell (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
