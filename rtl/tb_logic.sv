@@ -34,6 +34,7 @@ module tb_logic;
   int              misses = 0;
   int              decisions = 0;
   realtime         enable_time = 0.0;
+  realtime         compare_time = 0.0;
   realtime         start_time = 0.0;
   realtime         latest_done = 0.0;
   int              steps[3] = '{3000, 4400, 7000};
@@ -77,9 +78,17 @@ module tb_logic;
 
   always @(posedge cmp_clk) begin
     decisions++;
+    compare_time = $realtime;
+    check(clk, "comparator clock rose without the clock");
     check(en, "comparator clocked while disabled");
     check($realtime - enable_time >= SETTLING_NS, "comparator clocked inside the settling window");
   end
+
+  // a request resets the gate at once and may cut a pulse short, as the search restarts anyway
+  always @(negedge cmp_clk)
+    if (!cal_req)
+      check($realtime - compare_time >= PERIOD / 2,
+            $sformatf("comparator clock pulse of %0.2f ns", $realtime - compare_time));
 
   always @(trim) if (done === 1'b1 && cal_req === 1'b0) check(1'b0, "trim moved while done was high");
 
