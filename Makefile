@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= .venv/bin/python
 CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 
-.PHONY: all logic layout sim corners whole pulses run test check tables crossings mismatch clean
+.PHONY: all logic layout model sim corners whole pulses run test check tables crossings mismatch clean
 
-all: logic layout
+all: logic layout model
 
 logic:
 	mkdir -p build/logic
@@ -15,6 +15,10 @@ logic:
 
 layout:
 	$(PYTHON) layout/tia_core.py
+
+model:
+	mkdir -p build/model
+	openvaf model/tia_frontend.va -o build/model/tia_frontend.osdi
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,78 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss);
+    inout x;
+    output vo, vout;
+    input en, trim4, trim3, trim2, trim1, trim0, vdd, vss;
+    electrical x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss;
+    electrical p1, p2, p3, miller, buffer;
+
+    parameter real a0 = 14.9 from (1:inf);          // ac: -vo/x at 1 MHz
+    parameter real fp1 = 2e9 from (0:inf);          // ac: pole fit of -vo/x
+    parameter real fp2 = 4e9 from (0:inf);          // ac: pole fit of -vo/x
+    parameter real fp3 = 4e9 from (0:inf);          // ac: pole fit of -vo/x
+    parameter real rf1 = 2.9e3 from (0:inf);        // ac: (vo - x)/iin at 100 kHz
+    parameter real cf = 40e-15 from [0:inf);        // ac: summing node fit
+    parameter real cin = 600e-15 from [0:inf);      // ac: summing node fit, less the APD
+    parameter real cmiller = 800e-15 from [0:inf);  // ac: summing node fit
+    parameter real fmiller = 100e6 from (0:inf);    // ac: summing node fit
+    parameter real gbuf = 1.0 from (0:inf);         // ac: -vout/vo at 1 MHz
+    parameter real fbuf = 2.4e9 from (0:inf);       // ac: pole fit of -vout/vo, 200 fF load
+    parameter real vsat = 0.56 from (0:inf);        // limit: vout swing at 1.5 mA over gbuf
+    parameter real gclamp = 8e-3 from [0:inf);      // limit: x at 1.5 mA
+    parameter real dac_step_mv = 6.2;               // op: vo at codes 0 and 31
+    parameter real vx0 = 0.82;                      // op: code 16
+    parameter real vo0 = 0.82;                      // op: code 16
+    parameter real vout0 = 0.84;                    // op: code 16
+    parameter real rout = 10 from (0:inf);          // small beside the buffer pole
+    parameter real vlogic = 0.02 from (0:inf);      // width of the logic thresholds
+
+    real on, code, e, eknee, iclamp, rdc;
+
+    analog function real level;
+        input v, supply, width;
+        real v, supply, width;
+        level = 0.5 * (1 + tanh((v - supply / 2) / width));
+    endfunction
+
+    analog begin
+        on = level(V(en, vss), V(vdd, vss), vlogic);
+        code = 16 * level(V(trim4, vss), V(vdd, vss), vlogic) + 8 * level(V(trim3, vss), V(vdd, vss), vlogic)
+            + 4 * level(V(trim2, vss), V(vdd, vss), vlogic) + 2 * level(V(trim1, vss), V(vdd, vss), vlogic)
+            + level(V(trim0, vss), V(vdd, vss), vlogic);
+        e = V(x, vss) - vx0;
+
+        // amplifier
+        I(p1) <+ V(p1) + a0 * e + ddt(V(p1)) / (`M_TWO_PI * fp1);
+        I(p2) <+ V(p2) - V(p1) + ddt(V(p2)) / (`M_TWO_PI * fp2);
+        I(p3) <+ V(p3) - V(p2) + ddt(V(p3)) / (`M_TWO_PI * fp3);
+        V(vo, vss) <+ on * (vo0 + vsat * tanh(V(p3) / vsat));
+
+        // feedback
+        I(x, vo) <+ V(x, vo) / rf1 + ddt(cf * V(x, vo));
+
+        // summing node, with the first stage's miller part fading above fmiller
+        // the miller part saturates with the amplifier, or it would hold the input back after a large pulse
+        eknee = vsat / a0;
+        I(miller) <+ V(miller) - eknee * tanh(e / eknee) + ddt(V(miller)) / (`M_TWO_PI * fmiller);
+        I(x, vss) <+ ddt(cin * V(x, vss)) + ddt(cmiller * V(miller));
+
+        // active path, off until the amplifier reaches its swing
+        if (e < eknee)
+            iclamp = 0;
+        else if (e < 2 * eknee)
+            iclamp = gclamp * (e - eknee) * (e - eknee) / (2 * eknee);
+        else
+            iclamp = gclamp * (e - 1.5 * eknee);
+        I(x, vss) <+ on * iclamp;
+
+        // trim dac, offset binary into the summing node
+        rdc = rf1 * a0 / (1 + a0);
+        I(x, vss) <+ -on * (code - 16) * 1e-3 * dac_step_mv / rdc;
+
+        // buffer
+        I(buffer) <+ V(buffer) + gbuf * (V(vo, vss) - vo0) + ddt(V(buffer)) / (`M_TWO_PI * fbuf);
+        I(vout, vss) <+ (V(vout, vss) - on * (vout0 + V(buffer))) / rout;
+    end
+endmodule
