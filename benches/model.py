@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "tia_frontend.osdi"
+ANALOG = ROOT / "spice" / "tia_analog.spice"
 
 APD = 470e-15
 LIMIT_PEAK = 1.5e-3
@@ -18,6 +19,7 @@ PULSE_START = 1e-9
 LIMIT_START = 4e-9
 FIT_BAND = (1e6, 3e9)
 AMPLIFIER_POLES = 3
+RF1_STEP = 0.02
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -126,37 +128,57 @@ def pole_fit(frequency, response, count, band=FIT_BAND):
     return gain, poles
 
 
-def input_fit(frequency, vx, measured, fitted, rf1, band=FIT_BAND):
-    """Capacitances at the summing node from the closed loop driven by 1 A.
+def input_fit(frequency, admittance, band=FIT_BAND):
+    """Conductance and capacitances of the amplifier's input, gate and clamp together.
 
-    The node takes 1 = vx (1 + A) (1/rf1 + s cf) + s vx (ctotal + cmiller / (1 + s / (2 pi fmiller))).
-    The left side uses the measured A and the basis the fitted one that the model carries. The fit is
-    linear in the capacitances, so fmiller is searched on a grid.
+    The form is gin + s (cin + cmiller / (1 + s / (2 pi fmiller))). It is linear in the rest, so
+    fmiller is searched on a grid.
     """
     s = 2j * math.pi * frequency
-    node = (1 / vx - (1 + measured) / rf1) / s
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    weight = 1 / abs(node[inside])
+    if inside.sum() < 8:
+        raise BenchError("too few points in the fit band")
+    weight = 1 / abs(admittance[inside])
     best = None
     for fmiller in np.geomspace(1e7, 3e9, 400):
-        columns = np.stack([np.ones_like(s), 1 + fitted, 1 / (1 + s / (2 * math.pi * fmiller))], axis=1)
-        matrix = columns[inside] * weight[:, None]
-        target = node[inside] * weight
-        real_matrix = np.vstack([matrix.real, matrix.imag])
-        real_target = np.concatenate([target.real, target.imag])
-        solution = np.linalg.lstsq(real_matrix, real_target, rcond=None)[0]
-        misfit = np.sum((real_matrix @ solution - real_target) ** 2)
+        columns = np.stack([np.ones_like(s), s, s / (1 + s / (2 * math.pi * fmiller))], axis=1)
+        solution, misfit = complex_lstsq(columns[inside] * weight[:, None], admittance[inside] * weight)
         if best is None or misfit < best[0]:
             best = (misfit, solution, fmiller)
-    _, (ctotal, cf, cmiller), fmiller = best
-    return dict(ctotal=ctotal, cf=cf, cmiller=cmiller, fmiller=fmiller)
+    _, (gin, cin, cmiller), fmiller = best
+    return dict(gin=gin, cin=cin, cmiller=cmiller, fmiller=fmiller)
+
+
+def node_fit(frequency, vx, vo, input_current, rf1, band=FIT_BAND):
+    """CF and the summing node's own capacitance, APD included, from the open-loop run.
+
+    What RF1 and CF bring from vo is what enters the amplifier's input plus what charges x:
+    (vo - vx) (1/rf1 + s cf) = input_current + s cx vx.
+    """
+    s = 2j * math.pi * frequency
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 4:
+        raise BenchError("too few points in the fit band")
+    columns = np.stack([s * (vo - vx), -s * vx], axis=1)
+    target = input_current - (vo - vx) / rf1
+    weight = 1 / (abs(s) * 1e-12 * (abs(vx) + abs(vo - vx)))
+    (cf, cx), _ = complex_lstsq(columns[inside] * weight[inside, None], target[inside] * weight[inside])
+    return dict(cf=cf, cx=cx)
+
+
+def complex_lstsq(matrix, target):
+    """Real unknowns that best fit a complex system, and the squared misfit."""
+    real_matrix = np.vstack([matrix.real, matrix.imag])
+    real_target = np.concatenate([target.real, target.imag])
+    solution = np.linalg.lstsq(real_matrix, real_target, rcond=None)[0]
+    return solution, float(np.sum((real_matrix @ solution - real_target) ** 2))
 
 
 def closed_loop(frequency, p):
     """Transimpedance at vout, as the model's equations give it with the APD and load outside."""
     s = 2j * math.pi * frequency
     amplifier = pole_response(frequency, p["a0"], [p["fp1"], p["fp2"], p["fp3"]])
-    node = s * (p["cin"] + APD + p["cmiller"] / (1 + s / (2 * math.pi * p["fmiller"])))
+    node = p["gin"] + s * (p["cin"] + APD + p["cmiller"] / (1 + s / (2 * math.pi * p["fmiller"])))
     vx = 1 / ((1 + amplifier) * (1 / p["rf1"] + s * p["cf"]) + node)
     return pole_response(frequency, p["gbuf"], [p["fbuf"]]) * amplifier * vx
 
@@ -170,9 +192,9 @@ def knee(excursion, corner):
     return excursion - 1.5 * corner
 
 
-def clamp_conductance(excursion, vsat, a0, rf1, vx0, vo0, peak=LIMIT_PEAK):
-    """Clamp conductance that takes what RF1 does not at the limited input excursion."""
-    feedback = (vx0 + excursion - (vo0 - vsat)) / rf1
+def clamp_conductance(excursion, vsat, a0, rf1, vx0, vo0, gin=0.0, peak=LIMIT_PEAK):
+    """Clamp conductance that takes what RF1 and the input's rest conductance do not at the limited input excursion."""
+    feedback = (vx0 + excursion - (vo0 - vsat)) / rf1 + gin * excursion
     share = knee(excursion, vsat / a0)
     if share <= 0 or feedback >= peak:
         raise BenchError(f"input excursion {excursion:.3f} V in limiting leaves no current to the clamp")
@@ -240,11 +262,11 @@ def window_mean(time, voltage, start, stop):
 
 # transistor runs
 
-def transistor_deck(header, netlist, vdd):
-    return f"""model bench, transistors
+def bench_preamble(title, header, netlist, analog, vdd):
+    return f"""{title}
 .include {header}
 .include {netlist}
-.include {ROOT / 'spice' / 'tia_analog.spice'}
+.include {analog}
 
 * supply and enable
 vsupply supply 0 {vdd}
@@ -266,7 +288,11 @@ rneg0 neg_source neg0 50
 rnegfix neg_source negfix 50
 vclock clock_low 0 0
 rclock clock_low cmp_clk 50
+"""
 
+
+def transistor_deck(header, netlist, vdd, analog=ANALOG):
+    return bench_preamble("model bench, transistors in closed loop", header, netlist, analog, vdd) + f"""
 * photodiode and load
 iapd 0 x dc 0 ac 1 pwl(0 0 {LIMIT_START} 0 {LIMIT_START + 1e-9} {LIMIT_PEAK} {LIMIT_START + 5e-9} {LIMIT_PEAK} {LIMIT_START + 6e-9} 0)
 capd x 0 470f
@@ -302,15 +328,137 @@ wrdata transistor_limit.txt v(x) v(vo) v(vout)
 """
 
 
-def fit_parameters(op, ac, limit):
-    frequency, (vx, vo, vout) = ac
-    amplifier = -vo / vx
-    buffer = -vout / vo
-    rf1 = float(abs(vo[0] - vx[0]))
-    a0, amplifier_poles = pole_fit(frequency, amplifier, AMPLIFIER_POLES)
-    gbuf, (fbuf,) = pole_fit(frequency, buffer, 1)
-    fitted_amplifier = pole_response(frequency, a0, amplifier_poles)
-    node = input_fit(frequency, vx, amplifier, fitted_amplifier, rf1)
+def open_loop_deck(header, netlist, vdd, analog=ANALOG):
+    return bench_preamble("model bench, transistors with the loop open at the input", header, netlist, analog,
+                          vdd) + """
+* photodiode and load
+iapd 0 x dc 0
+capd x 0 470f
+cload vout 0 200f
+
+* the loop opens at the first-stage gate, which takes the clamp with it
+* the source holds both at x in dc, so the operating point is the closed loop's
+vbreak vin x dc 0 ac 1
+xanalog x vin vin summing summing vout vo vrep pos3 pos2 pos1 pos0 neg3 neg2 neg1 neg0 negfix
++ cmp_clk cmp en vdd 0 tia_analog
+
+.save v(x) v(vin) v(vo) i(vbreak)
+
+.control
+set num_threads=1
+op
+echo open_x = $&v(x)
+echo open_vo = $&v(vo)
+ac dec 20 100k 20g
+wrdata transistor_open.txt v(x) v(vin) v(vo) i(vbreak)
+.endc
+.end
+"""
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def feedback_resistor(netlist_text):
+    """RF1's device, the one resistor of tia_core between vo and fb, as its model and parameters."""
+    found, inside = [], False
+    for line in logical_lines(netlist_text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "tia_core"
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 5:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes[-1]
+            if {nodes[0].lower(), nodes[1].lower()} == {"vo", "fb"} and "res" in model.lower():
+                found.append((model, " ".join(word for word in words[1:] if "=" in word)))
+    if len(found) != 1:
+        raise BenchError(f"tia_core holds {len(found)} resistors between vo and fb, not one")
+    return found[0]
+
+
+def resistor_deck(header, netlist, device, top, bottom):
+    model, values = device
+    return f"""model bench, RF1 alone
+.include {header}
+.include {netlist}
+
+vtop top 0 {top:.6f}
+vbottom bottom 0 {bottom:.6f}
+xrf1 top bottom 0 {model} {values}
+
+.control
+set num_threads=1
+op
+echo rf1_current = $&i(vtop)
+.endc
+.end
+"""
+
+
+def resistance(top, bottom, current):
+    """Resistance from a source's own current, which ngspice gives as negative when it delivers."""
+    if current >= 0:
+        raise BenchError(f"RF1 draws {current:g} A from the upper source")
+    return (top - bottom) / -current
+
+
+def transistor_runs(folder, header, netlist, vdd, analog=ANALOG):
+    deck = folder / "transistors.sp"
+    deck.write_text(transistor_deck(header, netlist, vdd, analog))
+    log = run_ngspice(deck, folder)
+    op = echoed(log, ["op_x", "op_vo", "op_vout", "code31_vo", "code0_vo"])
+    ac = read_wrdata(folder / "transistor_ac.txt", 3, complex_values=True)
+    limit = read_wrdata(folder / "transistor_limit.txt", 3)
+
+    deck = folder / "open_loop.sp"
+    deck.write_text(open_loop_deck(header, netlist, vdd, analog))
+    log = run_ngspice(deck, folder)
+    open_op = echoed(log, ["open_x", "open_vo"])
+    if abs(open_op["open_x"] - op["op_x"]) > 1e-3 or abs(open_op["open_vo"] - op["op_vo"]) > 1e-3:
+        raise BenchError("the open-loop run rests away from the closed loop's operating point")
+    open_ac = read_wrdata(folder / "transistor_open.txt", 4, complex_values=True)
+
+    # rf1 alone, 20 mV across it about the loop's own levels, so its current is well above the solver's floor
+    try:
+        device = feedback_resistor(pathlib.Path(netlist).read_text())
+    except OSError as error:
+        raise BenchError(f"can't read {netlist}: {error}")
+    top, bottom = op["op_vo"] + RF1_STEP / 2, op["op_x"] - RF1_STEP / 2
+    deck = folder / "rf1.sp"
+    deck.write_text(resistor_deck(header, netlist, device, top, bottom))
+    log = run_ngspice(deck, folder)
+    rf1 = resistance(top, bottom, echoed(log, ["rf1_current"])["rf1_current"])
+    return op, ac, open_ac, rf1, limit
+
+
+def small_signal_parameters(open_ac, rf1):
+    frequency, (vx, vin, vo, source_current) = open_ac
+    input_current = -source_current
+    a0, amplifier_poles = pole_fit(frequency, -vo / vin, AMPLIFIER_POLES)
+    amplifier_input = input_fit(frequency, input_current / vin)
+    node = node_fit(frequency, vx, vo, input_current, rf1)
+    return dict(
+        a0=a0, fp1=amplifier_poles[0], fp2=amplifier_poles[1], fp3=amplifier_poles[2],
+        rf1=rf1, cf=node["cf"], gin=amplifier_input["gin"], cin=amplifier_input["cin"] + node["cx"] - APD,
+        cmiller=amplifier_input["cmiller"], fmiller=amplifier_input["fmiller"])
+
+
+def fit_parameters(op, ac, open_ac, rf1, limit):
+    params = small_signal_parameters(open_ac, rf1)
+    frequency, (_, vo, vout) = ac
+    gbuf, (fbuf,) = pole_fit(frequency, -vout / vo, 1)
 
     time, (x, _, out) = limit
     swing = window_mean(time, out, LIMIT_START + 2e-9, LIMIT_START + 5e-9) - op["op_vout"]
@@ -318,13 +466,12 @@ def fit_parameters(op, ac, limit):
     vsat = swing / gbuf
     if vsat <= 0:
         raise BenchError(f"the output swing at {LIMIT_PEAK:g} A is {swing:.3f} V")
-    return dict(
-        a0=a0, fp1=amplifier_poles[0], fp2=amplifier_poles[1], fp3=amplifier_poles[2],
-        rf1=rf1, cf=node["cf"], cin=node["ctotal"] - APD, cmiller=node["cmiller"], fmiller=node["fmiller"],
+    params.update(
         gbuf=gbuf, fbuf=fbuf, vsat=vsat,
-        gclamp=clamp_conductance(excursion, vsat, a0, rf1, op["op_x"], op["op_vo"]),
+        gclamp=clamp_conductance(excursion, vsat, params["a0"], rf1, op["op_x"], op["op_vo"], params["gin"]),
         dac_step_mv=1000 * (op["code0_vo"] - op["code31_vo"]) / 31,
         vx0=op["op_x"], vo0=op["op_vo"], vout0=op["op_vout"])
+    return params
 
 
 # model runs
@@ -407,13 +554,8 @@ def main():
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     # transistors
-    deck = folder / "transistors.sp"
-    deck.write_text(transistor_deck(header, netlist, vdd))
-    log = run_ngspice(deck, folder)
-    op = echoed(log, ["op_x", "op_vo", "op_vout", "code31_vo", "code0_vo"])
-    ac = read_wrdata(folder / "transistor_ac.txt", 3, complex_values=True)
-    limit = read_wrdata(folder / "transistor_limit.txt", 3)
-    params = fit_parameters(op, ac, limit)
+    op, ac, open_ac, rf1, limit = transistor_runs(folder, header, netlist, vdd)
+    params = fit_parameters(op, ac, open_ac, rf1, limit)
     (folder / "model_card.spice").write_text(model_card(params))
 
     # model

@@ -8,15 +8,16 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
     electrical x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss;
     electrical p1, p2, p3, miller, buffer;
 
-    parameter real a0 = 14.9 from (1:inf);          // ac: -vo/x at 1 MHz
-    parameter real fp1 = 2e9 from (0:inf);          // ac: pole fit of -vo/x
-    parameter real fp2 = 4e9 from (0:inf);          // ac: pole fit of -vo/x
-    parameter real fp3 = 4e9 from (0:inf);          // ac: pole fit of -vo/x
-    parameter real rf1 = 2.9e3 from (0:inf);        // ac: (vo - x)/iin at 100 kHz
-    parameter real cf = 40e-15 from [0:inf);        // ac: summing node fit
-    parameter real cin = 600e-15 from [0:inf);      // ac: summing node fit, less the APD
-    parameter real cmiller = 800e-15 from [0:inf);  // ac: summing node fit
-    parameter real fmiller = 100e6 from (0:inf);    // ac: summing node fit
+    parameter real a0 = 15.1 from (1:inf);          // open loop: -vo/vin at 1 MHz
+    parameter real fp1 = 2e9 from (0:inf);          // open loop: pole fit of -vo/vin
+    parameter real fp2 = 4e9 from (0:inf);          // open loop: pole fit of -vo/vin
+    parameter real fp3 = 4e9 from (0:inf);          // open loop: pole fit of -vo/vin
+    parameter real rf1 = 2.9e3 from (0:inf);        // op: the resistor alone
+    parameter real cf = 36e-15 from [0:inf);        // open loop: summing node fit
+    parameter real gin = 34e-6 from [0:inf);        // open loop: input admittance fit
+    parameter real cin = 640e-15 from [0:inf);      // open loop: input and node fits, less the APD
+    parameter real cmiller = 800e-15 from [0:inf);  // open loop: input admittance fit
+    parameter real fmiller = 130e6 from (0:inf);    // open loop: input admittance fit
     parameter real gbuf = 1.0 from (0:inf);         // ac: -vout/vo at 1 MHz
     parameter real fbuf = 2.4e9 from (0:inf);       // ac: pole fit of -vout/vo, 200 fF load
     parameter real vsat = 0.56 from (0:inf);        // limit: vout swing at 1.5 mA over gbuf
@@ -58,6 +59,9 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
         I(miller) <+ V(miller) - eknee * tanh(e / eknee) + ddt(V(miller)) / (`M_TWO_PI * fmiller);
         I(x, vss) <+ ddt(cin * V(x, vss)) + ddt(cmiller * V(miller));
 
+        // the clamp conducts a little at rest, and the active inverter drives its source against x
+        I(x, vss) <+ on * gin * e;
+
         // active path, off until the amplifier reaches its swing
         if (e < eknee)
             iclamp = 0;
@@ -68,7 +72,7 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
         I(x, vss) <+ on * iclamp;
 
         // trim dac, offset binary into the summing node
-        rdc = rf1 * a0 / (1 + a0);
+        rdc = rf1 * a0 / (1 + a0 + gin * rf1);
         I(x, vss) <+ -on * (code - 16) * 1e-3 * dac_step_mv / rdc;
 
         // buffer

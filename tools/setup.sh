@@ -12,7 +12,7 @@ apt-get install -y -qq make patch rsync python3 python3-venv >/dev/null
 .venv/bin/python -m pip install -q --disable-pip-version-check pytest numpy gdstk matplotlib
 
 missing=0
-for tool in signoff ngspice iverilog vvp magic netgen klayout; do
+for tool in signoff ngspice openvaf iverilog vvp magic netgen klayout; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; missing=1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "missing SKY130 under PDK_ROOT" >&2; missing=1; }

@@ -1,0 +1,1 @@
+* empty header: the stand-in needs no models
