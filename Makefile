@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= .venv/bin/python
 CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 
-.PHONY: all logic layout model sim corners whole pulses run test check tables crossings mismatch clean
+.PHONY: all logic layout model sim corners whole pulses run test check tables crossings mismatch plots flow clean
 
 all: logic layout model
 
@@ -55,6 +55,12 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) tools/mismatch.py
+
+plots: all
+	$(PYTHON) tools/datasheet_plots.py
+
+flow:
+	flow/run.sh
 
 tables:
 	$(PYTHON) tools/gmid.py --out build/gmid

@@ -292,7 +292,9 @@ Verilog-A model, the logic's own bench and its flow.
        pfet is four times its nfet (against two in the first stage), so it
        needs v1 40 to 110 mV above the trip point, and the first stage's gain
        (8.6 at ff_hot to 17.5 at ss_cold) divides that onto x. The drop across
-       RF1 is 1 µV or less. The calibration trims it with span to spare.
+       RF1 is 0.3 to 0.4 mV, from the 136 to 159 nA that the clamp conducts at
+       rest below the unity-gain active inverter. The calibration trims it with
+       span to spare (97 mV left below at ff_hot over 100 seeds).
      - offset (``input_shift_mv``, ``v1_shift_mv``), ``make mismatch``
    * - R32
      - serious
