@@ -97,17 +97,20 @@ rows still open are listed in ``signoff/pending``.
      - Search-valid flag cleared asynchronously by en low, released
        synchronously, gating samples and done. An aborted search stays
        pending.
-     - smoke (``smoke_failures``), cases with en falling during a search
+     - smoke (``smoke_failures``), cases with en falling during a search;
+       logic (``logic_failures``), 12 en drops in Icarus and Verilator
    * - R11
      - minor
      - cal_req while en is low resets the code and the request is lost.
      - Request latched, search starts 16 cycles after en rises.
-     - smoke (``smoke_failures``), a request while disabled
+     - smoke (``smoke_failures``), a request while disabled; logic
+       (``logic_failures``), requests while disabled and during a search
    * - R12
      - minor
      - There is no power-up reset, and a synchronised cal_req needs the clock.
      - cal_req is an asynchronous reset with synchronous release.
-     - smoke (``smoke_failures``), reset with the clock stopped
+     - smoke (``smoke_failures``), reset with the clock stopped; logic
+       (``reset_unknown``), the clock stopped low and high from power-up
    * - R13
      - minor
      - cmp decays to mid-rail into always-on logic while the comparator is off.
@@ -125,7 +128,7 @@ rows still open are listed in ``signoff/pending``.
        in power-down.
      - SAR registers clocked only while a request is pending or a search runs.
      - smoke (``smoke_failures``), code held with no register clock while en
-       toggles. The logic's leakage estimate waits for the flow
+       toggles; flow (``logic_leakage_ua``)
    * - R16
      - minor
      - Bandwidth is lowest at ss, 85 °C and res high, not at ss_cold.
@@ -201,8 +204,7 @@ Review of the first cut
 The first cut was run from a clean clone and again at points outside its
 three corners. Each finding below (R23 to R31) is a failing case seen in a
 simulation. A reading of the plan for the next two parts followed (R32 to
-R40). Rows marked "not built yet" belong to the part that brings the
-Verilog-A model, the logic's own bench and its flow.
+R40).
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +276,10 @@ Verilog-A model, the logic's own bench and its flow.
      - minor
      - The logic gates its clocks with a latch and an AND gate in RTL, which
        the flow would time as data.
-     - Not built yet. It belongs to the logic's flow.
-     - not built yet
+     - Both gates are the kit's sky130_fd_sc_hd__dlclkp_1 in the netlist
+       (a latch and an AND gate in simulation), and the constraints name
+       sar_clk and cmp_clk as generated clocks.
+     - flow (``violations``, ``setup_slack_ns``, ``hold_slack_ns``), logic
    * - R30
      - serious
      - The calibration rows drew their mismatch at three corners only.
@@ -324,14 +328,18 @@ Verilog-A model, the logic's own bench and its flow.
    * - R36
      - serious
      - The power-down figure cannot take the logic's leakage from the flow.
-     - Not built yet. The flow script will print its own leakage figure.
-     - not built yet
+     - The flow script prints ``logic_leakage_ua`` with the ff, 100 °C,
+       1.95 V library loaded. The datasheet adds it to pd_current_ua as an
+       estimate.
+     - flow (``logic_leakage_ua``)
    * - R37
      - minor
      - A row on the model's own transimpedance can fail where the
        transistors' margin is smaller than the model's error.
-     - Not built yet. Such a miss will be listed with both figures.
-     - not built yet
+     - Kept at the specification's 64 dBΩ (row ``model_zt_dbohm``). The model's
+       error at 1 MHz is 0.03 dB or less at every corner, below the
+       transistors' smallest margin (2.7 dB at ss_cold_rlow), so no miss arose.
+     - model (``zt_error_db``, ``model_zt_dbohm``)
    * - R38
      - minor
      - The layout fault needs its GDS redrawn, and the core must be drawn
@@ -347,8 +355,89 @@ Verilog-A model, the logic's own bench and its flow.
    * - R40
      - minor
      - The reset test's figure is logic.reset_unknown.
-     - Not built yet. The logic bench will print it.
-     - not built yet
+     - The logic bench prints ``reset_unknown`` from its Icarus reset test.
+     - logic (``reset_unknown``)
+
+Review of the model, the logic and its flow
+-------------------------------------------
+
+These findings (R41 to R49) came up while the Verilog-A model, the logic
+bench and the flow were built and run. Each failing case was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R41
+     - serious
+     - The first model bench took the amplifier's gain as -vo/x and RF1 as
+       (vo - x)/iin from the closed-loop run that it then compared with the
+       model, so the agreement at 1 MHz was an identity (3e-5 dB).
+     - The gain and poles come from an open-loop run broken at the
+       first-stage gate, and RF1 from its extracted device simulated alone.
+       A model fed with RF1 10% low now reads -0.92 dB against the loop.
+     - model (``zt_error_db``), tests/test_model_bench.py
+   * - R42
+     - minor
+     - At rest the clamp conducts 0.14 to 0.16 µA (ss_cold_rlow, ff_hot) below
+       the unity-gain active inverter, a 3 to 34 µS shunt at x over the five
+       corners that a model without it misses by up to 0.05 dB.
+     - The model carries the shunt as ``gin``, fitted from the open-loop run.
+       Its offset share (0.3 to 0.4 mV across RF1) is trimmed.
+     - model, offset (``rf1_drop_mv``, ``clamp_na``)
+   * - R43
+     - minor
+     - RF1 drawn at half its length put its via stacks on the vin track, so
+       extraction saw vin, fb and vss shorted and the fault could not run.
+     - The fault's patch also moves RF1 under the routing channel in the
+       layout script.
+     - faults check (``rf1_half``)
+   * - R44
+     - minor
+     - RF1 at half length lowers the transimpedance by 5.2 dB, so the fault
+       fails the model's row by only 0.2 dB at tt.
+     - None needed. The row fails at tt and by 2.4 dB at ss_cold_rlow, and a
+       fault needs one corner.
+     - faults check (``rf1_half``)
+   * - R45
+     - minor
+     - The kit's gating cell has no reset. With the clock stopped high from
+       power-up its output stays unknown, so cmp_clk would be unknown after
+       cal_req.
+     - cmp_clk passes a hold gate from a flop that reset sets and a falling
+       clock edge releases, while the gated clock is low.
+     - logic (``reset_unknown``)
+   * - R46
+     - minor
+     - A cal_req that arrives while the comparator evaluates cuts its clock
+       pulse to 3 to 7 ns.
+     - None. The request restarts the search, so the cut decision is never
+       used.
+     - logic (cut pulses allowed only under a request)
+   * - R47
+     - minor
+     - Clock tree synthesis does not balance the registers on sar_clk against
+       those on clk, since sar_clk is a generated clock.
+     - The flow's hold repair adds four delay cells. The worst hold slack is
+       0.146 ns at the fast corner with the 5% derate.
+     - flow (``hold_slack_ns``)
+   * - R48
+     - minor
+     - Both timing corners read the flow's one extraction at nominal RC.
+     - None. The setup slack is 5.7 ns, and the routes are tens of µm long.
+     - flow
+   * - R49
+     - minor
+     - The crossings table cut every two-sided row's limit at its first
+       " at ", so pulse_width_ns lost its upper limit in doc/crossings.md.
+     - The row pattern anchors on the last " at " before the corner, with a
+       test on a two-sided row.
+     - tests/test_crossings.py
 
 Departures from the plan
 ------------------------

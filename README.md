@@ -51,7 +51,7 @@ Not built yet: the Verilog-A model and its agreement, threshold-crossing walk, t
 
 ## Use
 
-All set-up on a fresh machine of this kind is done by `tools/setup.sh`. It installs the apt packages, makes a Python virtual environment in .venv (pytest, numpy, gdstk and matplotlib come from the Python registry, and a system python3 refuses pip installs), and checks that signoff, ngspice, Icarus, Magic, Netgen, KLayout and the SKY130 kit are installed. `make` compiles the logic for d_cosim and draws the core into build/layout/tia_core.gds. The main job runs the whole circuit at the typical corner (enable, calibration, a 10 µA step and a 1.5 mA pulse) and prints its figures:
+All set-up on a fresh machine of this kind is done by `tools/setup.sh`. It installs the apt packages, makes a Python virtual environment in .venv (pytest, numpy, gdstk and matplotlib come from the Python registry, and a system python3 refuses pip installs), and checks that signoff, ngspice, OpenVAF, Icarus, Verilator, Magic, Netgen, KLayout, OpenROAD-flow-scripts and the SKY130 kit are installed. `make` compiles the logic for d_cosim, compiles the Verilog-A model with OpenVAF into build/model/tia_frontend.osdi, and draws the core into build/layout/tia_core.gds. The main job runs the whole circuit at the typical corner (enable, calibration, a 10 µA step and a 1.5 mA pulse) and prints its figures:
 
     bash tools/setup.sh && make whole
 
@@ -69,6 +69,9 @@ CI runs `.ci/run`, which does exactly that. A whole run took 9 min 32 s of wall 
 | `make pulses` | the pulse-train bench at the five corners (widths, undershoot and recovery after 1.5 mA) into build/pulses.txt |
 | `make mismatch` | 100 fixed seeds of the calibrate bench at ss_cold_rlow and ff_hot, with the offset and dac benches, into doc/mismatch.md |
 | `make crossings` | the benches at ss and ff at 1.62 V and 85 °C with either resistor corner, and tt at -40 and 85 °C, into doc/crossings.md |
+| `make plots` | the datasheet's plots (doc/plots), from ac, pulse-train, noise and model runs |
+| `make flow` | the logic's OpenROAD flow alone, into build/flow |
+| `make -C rtl logic` | the logic bench in Icarus and Verilator, and the reset test |
 | `make tables` | the gm/ID tables of nfet_01v8 and pfet_01v8 into build/gmid |
 
 ## Ports of tia_top
@@ -98,10 +101,12 @@ The project needs `signoff`, the sign-off command installed on these machines. I
 | Path | Contents |
 |---|---|
 | spice/ | One leaf subcircuit a file (tia_core, tia_buffer, tia_bias, tia_dac, tia_comparator, tia_power), and the two netlists above them (tia_analog, tia_top) |
-| rtl/ | tia_cal (SAR calibration logic), its d_cosim wrapper and the Icarus smoke bench |
+| rtl/ | tia_cal (SAR calibration logic) with its clock gate, its d_cosim wrapper, the Icarus smoke bench, and the logic bench with its model of the analog and the reset test |
+| model/ | The Verilog-A model of the front end, tia_frontend, for OpenVAF |
+| flow/ | The logic's configuration for OpenROAD-flow-scripts (sky130hd), its constraints, and the script that runs it and prints its figures |
 | benches/ | Plain ngspice testbenches, one a bench of signoff/tia.toml |
 | signoff/ | The sign-off configurations (tia.toml for every row, core.toml for the drawn core), the locked limits and the open items |
 | layout/ | The gdstk script that draws tia_core from Magic's kit device generators, and its picture script |
-| tools/ | gm/ID table generator, set-up script, and the generators of the mismatch, crossings and results tables |
+| tools/ | gm/ID table generator, set-up script, the generators of the mismatch, crossings and results tables, and the datasheet's plot script |
 | tests/ | Tests of the project's own tools and of the benches' measurement code on stand-in networks (tests/cases), and planted faults |
-| doc/ | Design review table, design failure notes, mismatch table and layout picture |
+| doc/ | Datasheet with its plots, design review table, design failure notes, mismatch and crossings tables, and layout pictures |

@@ -1,0 +1,106 @@
+# nought-echo datasheet
+
+nought-echo is the receiver front end of a short-range LiDAR chip, hard IP on SKY130 at 1.8 V. A shunt-feedback transimpedance amplifier of three CMOS inverters turns the photocurrent of an on-chip APD (470 fF) into a voltage pulse of at least 64 dBΩ and 200 MHz, buffered into a 200 fF next-stage load. An active feedback path sinks photocurrents of up to 1.5 mA at the input, so the output limits without a limiting amplifier and the pulse width stays within 1.5 ns of the input's. The block powers down between laser shots and trims its output DC level onto a replica of the first inverter at start-up, with a 5-bit current-steering DAC and a StrongARM comparator run by a successive-approximation logic.
+
+## Pinout
+
+| Port | Direction | Function |
+|---|---|---|
+| x | input | Photocurrent into the summing node (current flows into the IP), with the APD's 470 fF |
+| vin, clamp | inout | Loop breaks of the first-stage gate and of the clamp, joined to x outside (the loop testbench alone opens them) |
+| vg, vf | inout | Loop break of the buffer's summing node, joined outside |
+| vout | output | Buffered signal into a 200 fF load, pulled to vss while powered down |
+| vo, vrep | output | Amplifier output and replica level, for observation |
+| clk | input | 50 MHz calibration clock |
+| en | input | Enable, active high. Low powers every analog block down and keeps the code |
+| cal_req | input | Calibration request, asynchronous. Resets the code to 16 and done to 0 |
+| trim4 to trim0 | output | Trim code, offset binary (16 is zero current) |
+| done | output | High once a search has finished, until the next request |
+| vdd, vss | supply | Single 1.8 V supply |
+
+## Operating range
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | °C |
+| Input current, peak | 0 | | 1.5 | mA |
+| Input pulse width at half height | | 5 | | ns |
+| Detector capacitance at x | | 470 | | fF |
+| Load on vout | | 200 | | fF |
+| Calibration clock | | 50 | | MHz |
+
+## Performance
+
+FIGURES
+
+## Transimpedance and bandwidth
+
+![Transimpedance against frequency at the five corners](plots/transimpedance.png)
+
+The transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. It is lowest at ss_cold_rlow, where the poly resistors are at their low corner and the loop gain is least. The plot is made by `make plots` (tools/datasheet_plots.py), which runs the ac bench's own deck at each corner with tia_core extracted from its layout.
+
+## Large signals and walk
+
+![vout for 5 ns pulses of 1 µA, 100 µA, 500 µA and 1.5 mA at tt](plots/pulses.png)
+
+Small inputs keep the amplifier linear, with a swing of about 2.8 mV for 1 µA. Between 100 and 500 µA the output saturates, near 580 mV above its rest level at tt, and the active path sinks the rest of the input current, so the 1.5 mA pulse keeps the width of the input within the limits of the specification (3.5 to 6.5 ns at half swing). The undershoot after 1.5 mA and the recovery to within 10 mV of the base are recorded by `make pulses` and, at the points outside the five corners, in doc/crossings.md. The plot is the pulse-train bench's deck at tt, run by `make plots`.
+
+![Threshold-crossing time against peak current, on the model at tt](plots/walk.png)
+
+Walk is taken on the Verilog-A model with its parameters from the transistors at the same corner. The threshold is fixed at 1 mV above the resting vout, which the 1 µA pulse crosses, and each pulse is 5 ns at half height with 1 ns edges. The crossing moves earlier by 0.66 ns from 1 µA to 1.5 mA at tt (the model bench's `walk_ns`, from 0.60 ns at ff_cold_rhigh to 0.82 ns at ss_cold_rlow). Most of it occurs below 20 µA, where the fixed threshold is a large part of the swing and is crossed late on the rising edge.
+
+## Noise
+
+![Input-referred noise density at tt, ss_cold_rlow and ff_hot](plots/noise.png)
+
+The input-referred noise density is flat at 3.5 to 4 pA/√Hz over most of the 1 to 200 MHz band (shaded) and rises above it where the loop gain falls. The noise row integrates it over that band at codes 0, 16 and 31 and takes the worst. ngspice's .noise is a small-signal analysis about the operating point, so the figure holds for the amplifier between pulses and with the calibration clock stopped.
+
+## Offset and calibration
+
+![Output offset before and after calibration over 100 seeds](plots/offset.png)
+
+The amplifier's output DC (vo) is trimmed onto the replica level (vrep) by the comparator and the SAR logic. Before calibration the offset is mostly systematic. The second stage needs the first stage's output 38 to 110 mV above the trip point, and the first stage's gain (17.5 at ss_cold_rlow, 8.6 at ff_hot) divides that onto the input. Over 100 fixed mismatch seeds the untrimmed offset is:
+
+| Corner | Mean (mV) | Sigma (mV) | Worst seed (mV) | Calibrated worst (mV) | Codes |
+|---|---|---|---|---|---|
+| ss_cold_rlow | -2.14 | 4.39 | -11.52 | +6.00 | 13 to 17 |
+| ff_hot | -12.46 | 3.60 | -20.06 | +8.61 | 13 to 15 |
+
+These figures are from `make mismatch` at commit 932ac56 (doc/mismatch.md, which also gives the span left at each end of the trim range). The DAC's step at the output is 4.5 to 7.5 mV over the five corners and its span at least 67 mV each way, so the worst seed leaves more than 59 mV of range unused.
+
+## Calibration procedure
+
+Calibration runs once after power-up, and again whenever the output level must be refreshed. The code is held through power-down, so en may toggle between laser shots without a new search.
+
+1. Apply the supply and run the 50 MHz clock.
+2. Pulse cal_req high. It resets the code to 16 (zero DAC current) and done to 0 at once, and leaves a search pending. Its release is synchronised to clk, so the search starts only with the clock running.
+3. Raise en, or hold it high. The logic synchronises en in two clock cycles and then waits 16 cycles (320 ns), because the amplifier and the comparator need up to 200 ns after enable to settle. A drop of en at any point clears the wait and restarts it, and the request stays pending.
+4. The search takes two cycles a bit, most significant bit first. In the first cycle the trial bit is applied and the output settles, and in the second the comparator is clocked (cmp_clk high for half a cycle) and the bit is kept or cleared.
+5. After the fifth decision done rises and the register clock stops. trim holds the code until the next cal_req.
+
+```
+clk       _/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_
+cal_req   _/‾‾‾\______________ ... ____________________ ... __________________
+en        _______/‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                 |sync|  settling wait, 16 cycles |  5 bits x 2 cycles   |
+cmp_clk   _____________________ ... _______/‾\_____/‾\_ ... _/‾\______________
+trim      ==== 16 ============= ... =======X=b4====X=b3= ... =X= final =======
+done      _____________________ ... ____________________ ... ______/‾‾‾‾‾‾‾‾‾‾
+```
+
+done rises 591 ns after en at every corner in the calibrate bench (whole circuit, transistors with the logic in d_cosim), within the 1.5 µs of the specification. Before the first cal_req after power-up, trim and done are undefined.
+
+## Power
+
+The active supply power is POWER_TT mW at tt, of which the unity-gain active inverter draws about 4.2 mW (2.35 mA). While en is low the headers cut every analog block's supply. The enable bench's power-down current at 85 °C (analog blocks, headers and the kit cells of the top level) is at most PD_WORST µA over the five corners. ngspice's d_cosim draws no supply current for the logic, so its leakage is taken from the OpenROAD flow's power report with the kit's ff, 100 °C, 1.95 V library: LEAK µA. The sum, PD_SUM µA against the 5 µA stretch limit, is an estimate, because the two figures come from different tools and the logic's figure is at a hotter, faster corner than any of the five.
+
+## Layout
+
+![tia_core as drawn](tia_core_layout.png)
+
+The core (the three-stage amplifier, RF1, RF3 and CF, the active inverter with its RC, the clamp and the replica) is drawn by layout/tia_core.py and measures 150.0 by 35.9 µm (5378 µm²). The four first-stage instances and the replica sit in one common-centroid row (A A R A A) with dummies at both ends, and substrate and n-well guard rings surround the devices. It has zero DRC errors and an LVS match in signoff/core.toml, and every row of the performance table simulates its netlist extracted with capacitance. The other blocks (buffer, bias, DAC, comparator and headers) are simulated on their schematics. The logic, routed by the OpenROAD flow, takes a die of 70 by 70 µm.
+
+## Behavioural model
+
+model/tia_frontend.va is a continuous-time Verilog-A model of the analog signal path for OpenVAF. It holds the amplifier as a gain with three poles and a tanh limit, RF1 and CF onto the summing node with its capacitances and the clamp's rest conductance, the active path that sinks large currents, the trim DAC as a current of (code - 16) steps, a one-pole buffer, and power-down. The model bench fits its parameters at each corner from runs of the transistors (an open-loop run broken at the first-stage gate, RF1's extracted device alone, the buffer's transfer, a 1.5 mA pulse and the DAC's end codes) and then compares the model's transimpedance with that of the closed-loop transistors. At tt the model gives 69.01 dBΩ against 69.00 dBΩ at 1 MHz, 612 against 597 MHz of bandwidth (0.10 dB apart at the transistors' -3 dB frequency), a 579 against 580 mV limited swing, and a 6.08 against 6.01 ns width for the 1.5 mA pulse (`make plots` at this document's commit). The parameters and their sources are listed in model/README.md.
