@@ -335,3 +335,33 @@ Wire check tripped at exactly the spacing
    Two spines of RF3 lie exactly 0.3 µm apart, and at a new position their
    edges compared unequal in floating point, so the drawing script reported
    v2 touching vo. Both spacing checks now allow 1 nm.
+
+Model and logic
+---------------
+
+Model agreement that could not fail
+   The model bench first took the amplifier's gain as -vo/x and RF1 as
+   (vo - x) from the closed-loop ac run whose transimpedance it then
+   compared with the model's. With those two, the model's gain at 1 MHz
+   follows from the figure it is judged on, and the error read 3e-5 dB at
+   every corner. The gain and poles now come from an open-loop run broken
+   at the first-stage gate, RF1 from its extracted device simulated alone,
+   and the error is 0.005 to 0.03 dB.
+
+Clamp conductance left out of the model
+   With its parameters from the open-loop run, the model read about 0.05 dB
+   high. The clamp conducts 0.14 to 0.16 µA at rest, because the unity-gain
+   active inverter holds its source a little below x, and that shunt of up
+   to 34 µS at x was missing. The model carries it as gin.
+
+Half-length RF1 shorted in the layout
+   Drawn at half its length, RF1 no longer spanned the routing channel, its
+   via stacks landed on the vin track, and extraction refused the core with
+   vin, fb and vss shorted. The fault's patch also moves RF1 under the
+   channel, so the fault reaches the model bench.
+
+Capacitance tests that passed whatever the value
+   pytest.approx keeps an absolute tolerance of 1e-12 beside a relative one,
+   which is larger than any capacitance in farads, so the first checks of
+   the fitted capacitances could not fail. Every relative comparison in the
+   model bench's tests now sets abs=0.
