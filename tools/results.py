@@ -11,6 +11,7 @@ SOURCES = {
     "logic": "RTL in Icarus and Verilator",
     "smoke": "RTL in Icarus",
     "flow": "routed logic, OpenSTA",
+    "logic.reset_unknown": "RTL in Icarus",
 }
 CORNERS = ["tt", "ss_cold", "ss_cold_rlow", "ff_cold_rhigh", "ff_hot"]
 
@@ -65,7 +66,7 @@ def table(values_csv, config):
 
 def source_of(row):
     bench = row["figure"].split(".")[0]
-    return SOURCES.get(bench, "transistors, tia_core extracted, other blocks on the schematic")
+    return SOURCES.get(row["figure"], SOURCES.get(bench, "transistors, tia_core extracted, other blocks on the schematic"))
 
 
 def summary(values_csv, config):

@@ -15,12 +15,13 @@ nought-echo is the receiver front end of a short-range LiDAR chip, delivered as 
 
 ## Results
 
-Every row is simulated with tia_core extracted from its drawn layout (capacitance only) and the other blocks on the schematic. The table below was written by `tools/results.py` from the signoff report of one `.ci/run` in a clean clone of commit f487f6f (build/signoff/tia/spec/values.csv of that run). Each cell is the figure nearest its limit at that corner, over the seeds where a row has them. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -40 °C, resistors and capacitors low), ff_cold_rhigh (ff, 1.98 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every row is simulated with tia_core extracted from its drawn layout (capacitance only) and the other blocks on the schematic. The table below was written by `tools/results.py` from the signoff report of one `.ci/run` in a clean clone of commit ec84df5 (build/signoff/tia/spec/values.csv of that run). Each cell is the figure nearest its limit at that corner, over the seeds where a row has them. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -40 °C, resistors and capacitors low), ff_cold_rhigh (ff, 1.98 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 | Row | Limit | Unit | tt | ss_cold | ss_cold_rlow | ff_cold_rhigh | ff_hot |
 |---|---|---|---|---|---|---|---|
 | enable_start_vbn_mv | ≤ 10 | mV | 0.0008172 | 0.001244 | 0.001229 | 0.0005978 | 0.00135 |
 | enable_start_vbp_mv | ≤ 10 | mV | 1.292 | 0.09188 | 0.003202 | 0.2983 | 3.987 |
+| model_zt_dbohm | ≥ 64 | dBOhm | 69.01 | 69.83 | 66.77 | 70.19 | 67.28 |
 | smoke_failures | ≤ 0 |  | 0 | – | – | – | – |
 | zt_dbohm | ≥ 64 | dBOhm | 69 | 69.81 | 66.74 | 70.18 | 67.26 |
 | bw_mhz | ≥ 200 | MHz | 598.6 | 563.3 | 665.7 | 514.1 | 461.6 |
@@ -42,12 +43,17 @@ Every row is simulated with tia_core extracted from its drawn layout (capacitanc
 | pd_current_ua | ≤ 5 | uA | 0.002012 | 0.01487 | 0.01487 | 0.005261 | 0.005233 |
 | function_tt | ≥ 64 | dBOhm | 69 | – | – | – | – |
 | function | ≥ 64 | dBOhm | 69 | 69.78 | 66.7 | 70.18 | 67.26 |
+| model_agreement_db | ≤ 1 | dB | 0.01326 | 0.01809 | 0.02995 | 0.004911 | 0.01816 |
+| walk_ns | reported | ns | 0.6579 | 0.7014 | 0.8237 | 0.5994 | 0.7686 |
+| logic_failures | ≤ 0 |  | 0 | – | – | – | – |
+| logic_reset_unknown | ≤ 0 |  | 0 | – | – | – | – |
+| flow_violations | ≤ 0 |  | 0 | – | – | – | – |
+| flow_setup_slack_ns | ≥ 0 | ns | 5.696 | – | – | – | – |
+| flow_hold_slack_ns | ≥ 0 | ns | 0.1458 | – | – | – | – |
 
-Where the active loop stays below unity gain at every conducting point, the loop bench prints 180° for pm_active_deg with its largest gain beside it. The power-down current covers the analog blocks, the headers and the kit cells of the top level, but not the logic, whose supply current ngspice's d_cosim does not model.
+Where the active loop stays below unity gain at every conducting point, the loop bench prints 180° for pm_active_deg with its largest gain beside it. The power-down current covers the analog blocks, the headers and the kit cells of the top level, but not the logic, whose supply current ngspice's d_cosim does not model. The logic's OpenROAD flow reports 0.99 µA of leakage with the kit's ff, 100 °C, 1.95 V library, so the sum is about 1.0 µA, an estimate. model_zt_dbohm is the project's own row on the Verilog-A model's transimpedance, held at the specification's 64 dBΩ. The logic and flow rows run once (shown under tt), and the flow times its own slow and fast libraries with a 5% derate.
 
-The drawn core (doc/tia_core_layout.png) measures 150.0 by 35.9 µm (5378 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, and the core's bandwidth row. The untrimmed and calibrated offsets over 100 seeds are in doc/mismatch.md, and the crossings of the specification's ranges outside the five corners are run by `make crossings` into doc/crossings.md. Both are open items until they are run on the final design (signoff/pending).
-
-Not built yet: the Verilog-A model and its agreement, threshold-crossing walk, the self-checking logic bench, the reset test, the logic's OpenROAD flow and the datasheet. Each stands in signoff/pending with its reason.
+The drawn core (doc/tia_core_layout.png) measures 150.0 by 35.9 µm (5378 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, and the core's bandwidth row. The untrimmed and calibrated offsets over 100 seeds at ss_cold_rlow and ff_hot are in doc/mismatch.md, and every row also holds at the six points of the specification's ranges outside the five corners (doc/crossings.md). Both were made at commit 932ac56, whose circuits and layout are those of the table. The datasheet, doc/datasheet.md, gives each figure with its source, the untrimmed offset, the area, the calibration procedure and the main curves.
 
 ## Use
 
@@ -59,7 +65,7 @@ The tests (pytest of the project's own tools and bench measurements, the Icarus 
 
     bash tools/setup.sh && make check
 
-CI runs `.ci/run`, which does exactly that. A whole run took 9 min 32 s of wall time on 8 cores (58 CPU minutes) for commit f487f6f, with SIGNOFF PASS for core and SIGNOFF OPEN for tia, whose six failing rows are all open items.
+CI runs `.ci/run`, which does exactly that. A whole run took 10 min 37 s of wall time on 8 cores for commit ec84df5, with SIGNOFF PASS for both core and tia (26 rows at their corners and 4 planted faults caught in tia; DRC, LVS, extraction, the core's row and its fault in core).
 
 | Target | What it runs |
 |---|---|

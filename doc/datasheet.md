@@ -32,13 +32,49 @@ nought-echo is the receiver front end of a short-range LiDAR chip, hard IP on SK
 
 ## Performance
 
-FIGURES
+Every row of the specification holds at the five corners of process, supply and temperature below, and CI signs them off (SIGNOFF PASS). The table gives, for each row, the figure nearest its limit over the corners and mismatch seeds, and where it fell. It was written by `tools/results.py --summary` from the signoff report of one `.ci/run` in a clean clone of commit ec84df5. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -40 °C, resistors and capacitors low), ff_cold_rhigh (ff, 1.98 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The figures at every corner are in the README.
+
+| Row | Limit | Unit | Worst | At | Source |
+|---|---|---|---|---|---|
+| enable_start_vbn_mv | ≤ 10 | mV | 0.00135 | ff_hot | transistors, tia_core extracted, other blocks on the schematic |
+| enable_start_vbp_mv | ≤ 10 | mV | 3.987 | ff_hot | transistors, tia_core extracted, other blocks on the schematic |
+| model_zt_dbohm | ≥ 64 | dBOhm | 66.77 | ss_cold_rlow | Verilog-A model, parameters from the transistors at that corner |
+| smoke_failures | ≤ 0 |  | 0 | tt | RTL in Icarus |
+| zt_dbohm | ≥ 64 | dBOhm | 66.74 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| bw_mhz | ≥ 200 | MHz | 461.6 | ff_hot | transistors, tia_core extracted, other blocks on the schematic |
+| noise_na | ≤ 141 | nA | 79.47 | ff_hot | transistors, tia_core extracted, other blocks on the schematic |
+| pulse_width_ns | 3.5 to 6.5 | ns | 6.144 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| pm_off_deg | ≥ 45 | deg | 69.58 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| pm_on_deg | ≥ 45 | deg | 69.58 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| pm_active_deg | ≥ 45 | deg | 80.92 | ff_cold_rhigh | transistors, tia_core extracted, other blocks on the schematic |
+| pm_buffer_deg | ≥ 45 | deg | 63.21 | ss_cold | transistors, tia_core extracted, other blocks on the schematic |
+| startup_ns | ≤ 200 | ns | 130.5 | ss_cold | transistors, tia_core extracted, other blocks on the schematic |
+| dac_span_up_mv | ≥ 45 | mV | 67 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| dac_span_down_mv | ≥ 45 | mV | 73.78 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| dac_step_mv | reported | mV | 7.46 | ff_hot | transistors, tia_core extracted, other blocks on the schematic |
+| cal_offset_mv | ≤ 15 | mV | 8.545 | tt sample 2 | transistors, tia_core extracted, other blocks on the schematic |
+| raw_offset_mv | reported | mV | 19 | ff_hot sample 7 | transistors, tia_core extracted, other blocks on the schematic |
+| cal_time_ns | ≤ 1500 | ns | 590.6 | ss_cold sample 7 | transistors, tia_core extracted, other blocks on the schematic |
+| settle_ns | ≤ 200 | ns | 123.6 | ss_cold | transistors, tia_core extracted, other blocks on the schematic |
+| power_mw | ≤ 20 | mW | 15.91 | tt | transistors, tia_core extracted, other blocks on the schematic |
+| pd_current_ua | ≤ 5 | uA | 0.01487 | ss_cold temp=85 | transistors, tia_core extracted, other blocks on the schematic |
+| function_tt | ≥ 64 | dBOhm | 69 | tt | transistors, tia_core extracted, other blocks on the schematic |
+| function | ≥ 64 | dBOhm | 66.7 | ss_cold_rlow | transistors, tia_core extracted, other blocks on the schematic |
+| model_agreement_db | ≤ 1 | dB | 0.02995 | ss_cold_rlow | Verilog-A model, parameters from the transistors at that corner |
+| walk_ns | reported | ns | 0.8237 | ss_cold_rlow | Verilog-A model, parameters from the transistors at that corner |
+| logic_failures | ≤ 0 |  | 0 | tt | RTL in Icarus and Verilator |
+| logic_reset_unknown | ≤ 0 |  | 0 | tt | RTL in Icarus |
+| flow_violations | ≤ 0 |  | 0 | tt | routed logic, OpenSTA |
+| flow_setup_slack_ns | ≥ 0 | ns | 5.696 | tt | routed logic, OpenSTA |
+| flow_hold_slack_ns | ≥ 0 | ns | 0.1458 | tt | routed logic, OpenSTA |
+
+Rows from the logic's benches and its flow are run once, at the place of tt in the table. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate and reports the worse. The calibration rows draw 10 fixed mismatch seeds at each corner. pd_current_ua is taken at 85 °C at every corner. raw_offset_mv, dac_step_mv and walk_ns are reported and have no limit. The same rows also hold at the six points of the supply, temperature and resistor ranges outside these corners (doc/crossings.md, `make crossings` at commit 932ac56).
 
 ## Transimpedance and bandwidth
 
 ![Transimpedance against frequency at the five corners](plots/transimpedance.png)
 
-The transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. It is lowest at ss_cold_rlow, where the poly resistors are at their low corner and the loop gain is least. The plot is made by `make plots` (tools/datasheet_plots.py), which runs the ac bench's own deck at each corner with tia_core extracted from its layout.
+The transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. It is lowest at ss_cold_rlow, where the poly resistors are at their low corner and the loop gain is least. The plots of this datasheet were made by `make plots` (tools/datasheet_plots.py) on the design that commit d98d6f1 holds. It runs each bench's own deck through `signoff sim`, with tia_core extracted from its layout, and this plot comes from the ac bench at each corner.
 
 ## Large signals and walk
 
@@ -93,7 +129,7 @@ done rises 591 ns after en at every corner in the calibrate bench (whole circuit
 
 ## Power
 
-The active supply power is POWER_TT mW at tt, of which the unity-gain active inverter draws about 4.2 mW (2.35 mA). While en is low the headers cut every analog block's supply. The enable bench's power-down current at 85 °C (analog blocks, headers and the kit cells of the top level) is at most PD_WORST µA over the five corners. ngspice's d_cosim draws no supply current for the logic, so its leakage is taken from the OpenROAD flow's power report with the kit's ff, 100 °C, 1.95 V library: LEAK µA. The sum, PD_SUM µA against the 5 µA stretch limit, is an estimate, because the two figures come from different tools and the logic's figure is at a hotter, faster corner than any of the five.
+The active supply power is 15.9 mW at tt, of which the unity-gain active inverter draws about 4.2 mW (2.35 mA). While en is low the headers cut every analog block's supply. The enable bench's power-down current at 85 °C (analog blocks, headers and the kit cells of the top level) is at most 0.015 µA over the five corners. ngspice's d_cosim draws no supply current for the logic, so its leakage is taken from the OpenROAD flow's power report with the kit's ff, 100 °C, 1.95 V library: 0.99 µA. The sum, about 1.0 µA against the 5 µA stretch limit, is an estimate, because the two figures come from different tools and the logic's figure is at a hotter, faster corner than any of the five.
 
 ## Layout
 
@@ -103,4 +139,4 @@ The core (the three-stage amplifier, RF1, RF3 and CF, the active inverter with i
 
 ## Behavioural model
 
-model/tia_frontend.va is a continuous-time Verilog-A model of the analog signal path for OpenVAF. It holds the amplifier as a gain with three poles and a tanh limit, RF1 and CF onto the summing node with its capacitances and the clamp's rest conductance, the active path that sinks large currents, the trim DAC as a current of (code - 16) steps, a one-pole buffer, and power-down. The model bench fits its parameters at each corner from runs of the transistors (an open-loop run broken at the first-stage gate, RF1's extracted device alone, the buffer's transfer, a 1.5 mA pulse and the DAC's end codes) and then compares the model's transimpedance with that of the closed-loop transistors. At tt the model gives 69.01 dBΩ against 69.00 dBΩ at 1 MHz, 612 against 597 MHz of bandwidth (0.10 dB apart at the transistors' -3 dB frequency), a 579 against 580 mV limited swing, and a 6.08 against 6.01 ns width for the 1.5 mA pulse (`make plots` at this document's commit). The parameters and their sources are listed in model/README.md.
+model/tia_frontend.va is a continuous-time Verilog-A model of the analog signal path for OpenVAF. It holds the amplifier as a gain with three poles and a tanh limit, RF1 and CF onto the summing node with its capacitances and the clamp's rest conductance, the active path that sinks large currents, the trim DAC as a current of (code - 16) steps, a one-pole buffer, and power-down. The model bench fits its parameters at each corner from runs of the transistors (an open-loop run broken at the first-stage gate, RF1's extracted device alone, the buffer's transfer, a 1.5 mA pulse and the DAC's end codes) and then compares the model's transimpedance with that of the closed-loop transistors. At tt the model gives 69.01 dBΩ against 69.00 dBΩ at 1 MHz, 612 against 597 MHz of bandwidth (0.10 dB apart at the transistors' -3 dB frequency), a 579 against 580 mV limited swing, and a 6.08 against 6.01 ns width for the 1.5 mA pulse (`make plots` on the design that commit d98d6f1 holds; the model bench of the CI run above gives the same 1 MHz figures). The parameters and their sources are listed in model/README.md.
