@@ -13,8 +13,15 @@ read_db $odb
 gui::fit
 gui::set_display_controls "Nets/Power" visible false
 gui::set_display_controls "Nets/Ground" visible false
-save_image -width 800 $root/doc/tia_cal_layout.png
+save_image -width 480 $root/doc/tia_cal_layout.png
 TCL
 QT_QPA_PLATFORM=offscreen openroad -no_splash -exit -no_init <<TCL
 gui::show "source $script" false
 TCL
+
+# a palette of 32 colours keeps the picture small
+"$root/.venv/bin/python" -c "
+import sys
+from PIL import Image
+Image.open(sys.argv[1]).convert('RGB').quantize(32).save(sys.argv[1], optimize=True)
+" "$root/doc/tia_cal_layout.png"

@@ -135,8 +135,22 @@ The active supply power is 15.9 mW at tt, of which the unity-gain active inverte
 
 ![tia_core as drawn](tia_core_layout.png)
 
-The core (the three-stage amplifier, RF1, RF3 and CF, the active inverter with its RC, the clamp and the replica) is drawn by layout/tia_core.py and measures 150.0 by 35.9 µm (5378 µm²). The four first-stage instances and the replica sit in one common-centroid row (A A R A A) with dummies at both ends, and substrate and n-well guard rings surround the devices. It has zero DRC errors and an LVS match in signoff/core.toml, and every row of the performance table simulates its netlist extracted with capacitance. The other blocks (buffer, bias, DAC, comparator and headers) are simulated on their schematics. The logic, routed by the OpenROAD flow, takes a die of 70 by 70 µm.
+The core (the three-stage amplifier, RF1, RF3 and CF, the active inverter with its RC, the clamp and the replica) is drawn by layout/tia_core.py and measures 150.0 by 35.9 µm (5378 µm²). The four first-stage instances and the replica sit in one common-centroid row (A A R A A) with dummies at both ends, and substrate and n-well guard rings surround the devices. It has zero DRC errors and an LVS match in signoff/core.toml, and every row of the performance table simulates its netlist extracted with capacitance. The other blocks (buffer, bias, DAC, comparator and headers) are simulated on their schematics. The logic, placed and routed by the kit's stock OpenROAD flow (sky130hd), takes a die of 70 by 70 µm with 180 instances, among them two of the kit's clock-gating cells.
+
+![tia_cal as routed by the OpenROAD flow](tia_cal_layout.png)
 
 ## Behavioural model
 
 model/tia_frontend.va is a continuous-time Verilog-A model of the analog signal path for OpenVAF. It holds the amplifier as a gain with three poles and a tanh limit, RF1 and CF onto the summing node with its capacitances and the clamp's rest conductance, the active path that sinks large currents, the trim DAC as a current of (code - 16) steps, a one-pole buffer, and power-down. The model bench fits its parameters at each corner from runs of the transistors (an open-loop run broken at the first-stage gate, RF1's extracted device alone, the buffer's transfer, a 1.5 mA pulse and the DAC's end codes) and then compares the model's transimpedance with that of the closed-loop transistors. At tt the model gives 69.01 dBΩ against 69.00 dBΩ at 1 MHz, 612 against 597 MHz of bandwidth (0.10 dB apart at the transistors' -3 dB frequency), a 579 against 580 mV limited swing, and a 6.08 against 6.01 ns width for the 1.5 mA pulse (`make plots` on the design that commit d98d6f1 holds; the model bench of the CI run above gives the same 1 MHz figures). The parameters and their sources are listed in model/README.md.
+
+The model bench of the CI run of commit ec84df5 compares the model with the transistors at each corner:
+
+| Corner | Error at 1 MHz (dB) | Error at the -3 dB frequency (dB) | Bandwidth, model / transistors (MHz) | Limited swing, model / transistors (mV) | 1.5 mA width, model / transistors (ns) | Walk (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.013 | 0.096 | 612 / 597 | 579 / 580 | 6.08 / 6.01 | 0.66 |
+| ss_cold | 0.018 | 0.023 | 556 / 563 | 507 / 508 | 6.22 / 6.12 | 0.70 |
+| ss_cold_rlow | 0.030 | 0.132 | 675 / 663 | 357 / 358 | 6.23 / 6.14 | 0.82 |
+| ff_cold_rhigh | 0.005 | 0.131 | 531 / 514 | 706 / 712 | 5.96 / 5.70 | 0.60 |
+| ff_hot | 0.018 | 0.207 | 487 / 461 | 553 / 554 | 6.06 / 5.88 | 0.77 |
+
+The model's 1.5 mA pulse is 0.07 to 0.26 ns wider than the transistors' at half swing. Walk is taken on the leading edge at a fixed threshold.
