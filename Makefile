@@ -10,8 +10,7 @@ CORNERS := tt ss_cold ss_cold_rlow ff_cold_rhigh ff_hot
 all: logic layout model
 
 logic:
-	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tia_cal_cosim.vvp rtl/tia_cal_cosim.sv rtl/tia_cal.sv rtl/tia_clock_gate.sv
+	$(MAKE) -C rtl cosim
 
 layout:
 	$(PYTHON) layout/tia_core.py

@@ -31,8 +31,7 @@ class BenchError(RuntimeError):
 # ngspice
 
 def run_ngspice(deck, folder):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=900)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / deck.with_suffix(".log").name).write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
@@ -619,6 +618,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

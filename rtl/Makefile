@@ -3,10 +3,10 @@ PYTHON ?= python3
 RTL = tia_cal.sv tia_clock_gate.sv
 MODEL = tia_analog_model.sv
 
-# tia_cal's latches take nonblocking assignments, which Verilator flags
+# the clock gate's simulation latch takes a nonblocking assignment, which Verilator flags
 VERILATOR_WAIVERS = -Wno-COMBDLY
 
-.PHONY: run smoke logic logic-icarus logic-verilator logic-reset
+.PHONY: run smoke cosim logic logic-icarus logic-verilator logic-reset
 
 # one simulator at a time
 .NOTPARALLEL:
@@ -19,6 +19,11 @@ run:
 
 smoke: run
 	grep -qx "failures = 0" $(BUILD)/smoke.log
+
+# the logic for ngspice's d_cosim
+cosim:
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $(BUILD)/tia_cal_cosim.vvp tia_cal_cosim.sv $(RTL)
 
 logic-icarus:
 	mkdir -p $(BUILD)
