@@ -19,8 +19,8 @@ vgain gain_source 0 {vdd*gain}
 rgain gain_source gain 50
 
 * photodiode and load
-* the pulse is 5 ns wide at half height and ends well before the search,
-* which first moves the code from 16 about 400 ns after enable.
+* the pulse is 5 ns wide at half height and the output is watched for 40 ns after it,
+* all before the search first moves the code from 16 about 400 ns after enable
 iapd 0 x pwl(0 0 320n 0 321n 1.5m 325n 1.5m 326n 0)
 capd x 0 470f
 cload vout 0 200f
@@ -29,7 +29,7 @@ xtop x x x vg vg vout vo vrep clk en cal_req gain trim4 trim3 trim2 trim1 trim0 
 
 .option method=gear
 .save v(vout)
-.tran 20p 360n 0 50p
+.tran 20p 372n 0 50p
 
 .control
 run
@@ -40,6 +40,48 @@ let swing_mv = abs(limited - base) * 1000
 meas tran leading when v(vout)=$&half cross=1 from=318n
 meas tran trailing when v(vout)=$&half cross=2 from=318n
 let width_ns = (trailing - leading) * 1e9
-print swing_mv width_ns
+
+* rebound: the largest rise above the higher of the base and the lowest level so far,
+* from the trailing crossing for 40 ns, so a plain decay and the return from an undershoot read zero
+* recovery: from the trailing crossing until the output stays within 5 mV of its base
+let window_end = trailing + 40n
+if window_end > 371n
+  echo Error: the rebound window ends after the run
+end
+set trailing_at = $&trailing
+set window_at = $&window_end
+set base_at = $&base
+linearize v(vout)
+let output = v(vout)
+let step = time[1] - time[0]
+let j = floor(($trailing_at - time[0]) / step) + 1
+let last = length(output) - 1
+let lowest = output[j]
+let rebound = 0
+let outside = $trailing_at
+while j <= last
+  if time[j] <= $window_at
+    if output[j] < lowest
+      let lowest = output[j]
+    end
+    let floor_level = (lowest + $base_at + abs(lowest - $base_at)) / 2
+    if output[j] - floor_level > rebound
+      let rebound = output[j] - floor_level
+    end
+  end
+  if abs(output[j] - $base_at) > 5m
+    let outside = time[j]
+  end
+  let j = j + 1
+end
+if outside > time[last] - 2 * step
+  echo Error: the output is not within 5 mV of its base when the run ends
+end
+set rebound_at = $&rebound
+set outside_at = $&outside
+setplot tran1
+let rebound_mv = $rebound_at * 1000
+let recovery_ns = ($outside_at - trailing) * 1e9
+print swing_mv width_ns rebound_mv recovery_ns
 .endc
 .end

@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import gdstk
 
@@ -123,11 +124,19 @@ def check_all_placed():
 
 # operating-point currents, mA in the low and the high range
 
+# each range dark and with the absolute maximum average input
+CASES = ("low_dark", "high_dark", "low_lit", "high_lit")
+
+
 def read_currents():
     if not CURRENTS.is_file():
         fail(f"{CURRENTS.name} is missing, run layout/currents.py")
     rows = [line for line in CURRENTS.read_text().splitlines() if not line.startswith("#")]
-    table = {row["device"]: (float(row["low_ma"]), float(row["high_ma"])) for row in csv.DictReader(rows)}
+    reader = csv.DictReader(rows)
+    missing = [f"{case}_ma" for case in CASES if f"{case}_ma" not in (reader.fieldnames or [])]
+    if missing:
+        fail(f"{CURRENTS.name} has no column {' '.join(missing)}, run layout/currents.py")
+    table = {row["device"]: tuple(float(row[f"{case}_ma"]) for case in CASES) for row in reader}
     expected = set()
     for name, entry in NETS["tia_core"].items():
         if entry["model"] == "tia_core_unit":
@@ -140,7 +149,7 @@ def read_currents():
     return table
 
 
-CURRENT = read_currents()
+CURRENT = {}
 
 
 def worst(flows):
@@ -157,7 +166,7 @@ def mos_flows(key, polarity, role):
     return scaled(CURRENT[key], sign)
 
 
-ZERO = (0.0, 0.0)
+ZERO = (0.0,) * len(CASES)
 
 
 # current-density ledger
@@ -175,7 +184,7 @@ class Ledger:
             self.rows.append((layer, where, current / width, "mA/um"))
 
     def report(self):
-        print("current density at ff_hot, worst of both ranges:")
+        print("current density at ff_hot, worst of both ranges, dark and with 100 uA in:")
         failures = []
         for kind in LIMIT:
             rows = [row for row in self.rows if row[0] == kind]
@@ -388,7 +397,7 @@ def check_wires():
 def worst_run(taps):
     """Largest current along a wire fed at the given points, the sum of all taps leaving at its port."""
     worst_current, where = 0.0, None
-    for index in range(2):
+    for index in range(len(CASES)):
         running = 0.0
         for x, flows in sorted(taps, key=lambda tap: tap[0]):
             running += flows[index]
@@ -444,7 +453,7 @@ class Channel:
                 via2(x, y, min(count, fit))
                 S.ledger.via("via2", f"{net} track tap at x={x:.2f}", worst(flows), min(count, fit))
             if net in self.ports:
-                balance = tuple(-sum(f[i] for _, f in taps) for i in range(2))
+                balance = tuple(-sum(f[i] for _, f in taps) for i in range(len(CASES)))
                 taps.append((self.ports[net], balance))
             current, where = worst_run(taps)
             S.need(("track", net), current / LIMIT["met2"])
@@ -452,7 +461,7 @@ class Channel:
 
 
 class Rail:
-    """A met3 supply rail, fed at its pin in the middle."""
+    """A met3 supply rail, its pin in the middle."""
 
     def __init__(self, net, y, x0, x1):
         self.net, self.y, self.x0, self.x1 = net, y, x0, x1
@@ -467,8 +476,10 @@ class Rail:
         rect(MET3, self.x0, self.y - self.width / 2, self.x1, self.y + self.width / 2)
         S.wires.append((MET3, self.net, self.x0, self.y - self.width / 2, self.x1, self.y + self.width / 2))
         middle = (self.x0 + self.x1) / 2
-        balance = tuple(-sum(f[i] for _, f in self.taps) for i in range(2))
-        current, where = worst_run(self.taps + [(middle, balance)])
+        balance = tuple(-sum(f[i] for _, f in self.taps) for i in range(len(CASES)))
+        # sized for a feed at its middle pin or at either end, wherever the top feeds it
+        current, where = max((worst_run(self.taps + [(feed, balance)]) for feed in (self.x0, middle, self.x1)),
+                             key=lambda run: run[0])
         S.need(("rail", self.net), current / LIMIT["met3"])
         S.ledger.wire("met3", f"{self.net} rail near x={where:.1f}", current, self.width)
         label(MET3, self.net, middle, self.y, 1.0, self.width)
@@ -525,15 +536,12 @@ class Mos:
             return current
         return current / self.nf * (1 if index in (0, self.nf) else 2)
 
-    def draw(self, x, y, gate_x, spines, nets, current, narrow=False, bars=False):
+    def draw(self, x, y, gate_x, spines, nets, current, narrow=False):
         """Draws the device with its origin at (x, y) and returns the height of each role's strap
         and of its gate bars."""
         x, y = snap(x), snap(y)
         add(gdstk.Reference(GEN.cells[self.cell_name], (x, y)))
         name = self.key or self.cell_name
-        if bars:
-            levels = self.draw_bars(x, y, spines, current)
-            return levels, self.draw_gate(x, y, gate_x)
         s0, s1 = self.span[0] + y, self.span[1] + y
         middle = (s0 + s1) / 2
         roles = {"S": 0, "D": 1}
@@ -544,8 +552,8 @@ class Mos:
             strips = [(i, strip) for i, strip in enumerate(self.strips) if i % 2 == first]
             strip_max = max(self.strip_current(i, current) for i, _ in strips)
             share = current / len(spines[role])
-            taps = [((strip[0] + strip[1]) / 2 + x, (self.strip_current(i, current),) * 2) for i, strip in strips]
-            taps += [(spine_x, (-share,) * 2) for spine_x in spines[role]]
+            taps = [((strip[0] + strip[1]) / 2 + x, (self.strip_current(i, current),) * len(CASES)) for i, strip in strips]
+            taps += [(spine_x, (-share,) * len(CASES)) for spine_x in spines[role]]
             along, _ = worst_run(taps)
             default = 0.3 if narrow else min(1.0, max(0.3, (s1 - s0) / 4))
             heights[role] = snap_up(max(default, 0.32 * vias_for(strip_max, "via1"),
@@ -576,8 +584,8 @@ class Mos:
             x_hi = max(xs + spines[role]) + 0.2
             rect(MET2, x_lo, level - strap / 2, x_hi, level + strap / 2)
             share = current / len(spines[role])
-            taps = [(strip_x, (self.strip_current(i, current),) * 2) for strip_x, (i, _) in zip(xs, strips)]
-            taps += [(spine_x, (-share,) * 2) for spine_x in spines[role]]
+            taps = [(strip_x, (self.strip_current(i, current),) * len(CASES)) for strip_x, (i, _) in zip(xs, strips)]
+            taps += [(spine_x, (-share,) * len(CASES)) for spine_x in spines[role]]
             along, _ = worst_run(taps)
             S.ledger.wire("met2", f"{name} {role} strap", along, strap)
             for (i, strip), strip_x in zip(strips, xs):
@@ -588,8 +596,11 @@ class Mos:
                 via1(strip_x, (low + high) / 2, count)
                 S.ledger.via("via1", f"{name} {role} strip", strip_current, count)
                 S.ledger.via("mcon", f"{name} {role} strip", strip_current, max(1, strip[4]))
+
+                # the strip's own current reaches met2 only at its via column
                 metal0, metal1 = strip[2] + y, strip[3] + y
-                overhang = max(level - strap / 2 - metal0, metal1 - level - strap / 2, 0.0)
+                column0, column1 = (low + high) / 2 - 0.16 * count, (low + high) / 2 + 0.16 * count
+                overhang = max(column0 - metal0, metal1 - column1, 0.0)
                 S.ledger.wire("met1", f"{name} {role} strip", strip_current * overhang / (metal1 - metal0),
                               strip[1] - strip[0])
             for spine_x in spines[role]:
@@ -599,43 +610,6 @@ class Mos:
                 S.ledger.via("via2", f"{name} {role} spine", share, max(1, vias))
 
         return levels, self.draw_gate(x, y, gate_x)
-
-    def draw_bars(self, x, y, spines, current):
-        """Met2 over every strip with vias along its whole length, and met3 straps across them,
-        for fingers whose current one met2 strap cannot take from the strips."""
-        name = self.key or self.cell_name
-        s0, s1 = self.span[0] + y, self.span[1] + y
-        height = snap_up((s1 - s0 - 0.3) / 2, 0.01) - 0.01
-        inner = 1 if self.polarity == "n" else 0
-        levels = {}
-        for role, first in (("S", 0), ("D", 1)):
-            toward = (role == "D") == bool(inner)
-            level = s1 - height / 2 if toward else s0 + height / 2
-            levels[role] = level
-            strips = [(i, strip) for i, strip in enumerate(self.strips) if i % 2 == first]
-            xs = [(strip[0] + strip[1]) / 2 + x for _, strip in strips]
-            x_lo, x_hi = min(xs + spines[role]) - 0.2, max(xs + spines[role]) + 0.2
-            rect(MET3, x_lo, level - height / 2, x_hi, level + height / 2)
-            share = current / len(spines[role])
-            taps = [(strip_x, (self.strip_current(i, current),) * 2) for strip_x, (i, _) in zip(xs, strips)]
-            taps += [(spine_x, (-share,) * 2) for spine_x in spines[role]]
-            along, _ = worst_run(taps)
-            S.ledger.wire("met3", f"{name} {role} strap", along, height)
-            for (i, strip), strip_x in zip(strips, xs):
-                strip_current = self.strip_current(i, current)
-                metal0, metal1 = strip[2] + y, strip[3] + y
-                count = int((metal1 - metal0 + 1e-6) // 0.32)
-                rect(MET2, strip_x - 0.19, metal0, strip_x + 0.19, metal1)
-                via1(strip_x, (metal0 + metal1) / 2, count)
-                S.ledger.via("via1", f"{name} {role} strip", strip_current, count)
-                S.ledger.via("mcon", f"{name} {role} strip", strip_current, max(1, strip[4]))
-                stack = int((height + 1e-6) // 0.4)
-                for k in range(stack):
-                    box(VIA2, strip_x, level - height / 2 + 0.2 + 0.4 * k, 0.2, 0.2)
-                S.ledger.via("via2", f"{name} {role} strip", strip_current, stack)
-                overhang = metal1 - metal0 - height
-                S.ledger.wire("met2", f"{name} {role} strip", strip_current * overhang / (metal1 - metal0), 0.38)
-        return levels
 
     def draw_gate(self, x, y, gate_x):
         # gate bars, joined at gate_x left of the device
@@ -668,12 +642,11 @@ class Column:
     """An nfet below the channel and a pfet above it, centred on one another, whose source and
     drain spines share their positions, so that drains on one net meet on their spine."""
 
-    def __init__(self, nfet=None, pfet=None, n=None, p=None, narrow=False, bars=False):
+    def __init__(self, nfet=None, pfet=None, n=None, p=None, narrow=False):
         self.nfet, self.pfet = nfet, pfet
         self.nets = {"n": n, "p": p}
         self.folded = False
         self.narrow = narrow
-        self.bars = bars
 
     def fold(self):
         if self.pfet and self.pfet.nf % 2 == 0 and self.pfet.nf > 2:
@@ -729,7 +702,7 @@ class Column:
                 origin_x = centre - mosfet.width / 2 - mosfet.x0
                 for origin_y in bottoms:
                     level, bar = mosfet.draw(origin_x, origin_y, gate_x, spines, nets, total / halves,
-                                             self.narrow, self.bars and key == "n")
+                                             self.narrow)
                     for role in level:
                         levels[role].append(level[role])
                     bars += bar
@@ -839,8 +812,9 @@ class Mim:
 def contacts(layer, size, pitch, x0, y0, x1, y1):
     nx = max(1, int((x1 - x0 - size) // pitch) + 1)
     ny = max(1, int((y1 - y0 - size) // pitch) + 1)
-    ox = x0 + (x1 - x0 - (nx - 1) * pitch) / 2
-    oy = y0 + (y1 - y0 - (ny - 1) * pitch) / 2
+    # the first contact on the grid, so that snapping keeps every pitch
+    ox = snap(x0 + (x1 - x0 - (nx - 1) * pitch) / 2)
+    oy = snap(y0 + (y1 - y0 - (ny - 1) * pitch) / 2)
     for i in range(nx):
         for j in range(ny):
             box(layer, ox + i * pitch, oy + j * pitch, size, size)
@@ -865,10 +839,6 @@ def rail_stack(x0, x1, y):
         x = x0 + 0.5 + i * 2.0 + ((x1 - x0 - 1.0) - (count - 1) * 2.0) / 2
         via1(x, y)
         via2(x, y)
-
-
-class Layout:
-    """Heights of the bands, shared by every column."""
 
 
 # the core
@@ -918,8 +888,10 @@ def devices():
     d["rf1b"] = Resistor("xrf1b", RES_WIDE, dummies=True)
     d["rf3"] = Resistor("xrf3", RES_WIDE, dummies=True)
     d["ra"] = Resistor("xra", RES_NARROW, dummies=False)
+    d["ra2"] = Resistor("xra2", RES_NARROW, dummies=False)
     d["cf"] = Mim("xcf")
     d["ca"] = Mim("xca")
+    d["cn"] = Mim("xcn")
     check_all_placed()
     return d
 
@@ -936,7 +908,7 @@ def build(sizes):
 
     GEN.run()
     columns = [d["clamp"], d["switch"], *d["drive"], *row, *stages]
-    passives = [d["rf1a"], d["rf1b"], d["rf3"], d["ra"], d["cf"], d["ca"]]
+    passives = [d["rf1a"], d["rf1b"], d["rf3"], d["ra"], d["ra2"], d["cf"], d["ca"], d["cn"]]
     for column in columns:
         for mosfet in column.devices():
             mosfet.measure()
@@ -944,10 +916,11 @@ def build(sizes):
         passive.measure()
 
     # vertical plan: vss rail, nfet band, channel, two pfet rows (rf1 beside them), vdda rail
-    layout = Layout()
+    layout = SimpleNamespace()
     rf1_height = max(d["rf1a"].height, d["rf1b"].height)
     n_height = max([c.nfet.height for c in columns if c.nfet]
-                   + [d["rf3"].height, d["ra"].height, d["ca"].height + 1.2, d["cf"].height + 1.2])
+                   + [d["rf3"].height, d["ra"].height, d["ca"].height + 1.2, d["cn"].height + 1.2,
+                      d["cf"].height + 1.2])
     p_height = max(c.pfet.height for c in columns if c.pfet)
     vss_width = max(RAIL, sizes.get(("rail", "vss"), 0.0))
     vdda_width = max(RAIL, sizes.get(("rail", "vdda"), 0.0))
@@ -1036,11 +1009,12 @@ def build(sizes):
             n_end += settle(lambda s: rf3.draw(n_end + s - rf3.x0, layout.n_top - rf3.y1, top="v2", bottom="vo"))
             n_end += rf3.width + 0.5
         if column is d["active"]:
-            ra, ca = d["ra"], d["ca"]
-            n_end += settle(lambda s: ra.draw(n_end + s - ra.x0, layout.n_top - ra.y1, top="v2", bottom="ga"))
-            n_end += ra.width + 1.5
-            n_end += settle(lambda s: ca.draw(n_end + s - ca.x0, vss_width + 1.5 - ca.y0))
-            n_end += ca.width + 1.0
+            for ra in (d["ra"], d["ra2"]):
+                n_end += settle(lambda s: ra.draw(n_end + s - ra.x0, layout.n_top - ra.y1, top="v2", bottom="ga"))
+                n_end += ra.width + 1.5
+            for mim in (d["ca"], d["cn"]):
+                n_end += settle(lambda s: mim.draw(n_end + s - mim.x0, vss_width + 1.5 - mim.y0))
+                n_end += mim.width + 2.0
         x = max(end, n_end)
     groups.append((group_x, x + RING))
     right = x + RING
@@ -1079,6 +1053,7 @@ def build(sizes):
 
 
 def main():
+    CURRENT.update(read_currents())
     sizes = {}
     for attempt in range(4):
         build(sizes)

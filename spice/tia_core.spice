@@ -23,7 +23,8 @@ xp2 v2 v1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.8 as=1.8 
 
 * third stage
 * 2 mA at tt keeps gm3 well above 1/rf3 at ss and -40 C
-xn3 vo v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=7 ad=4.8 as=4.8 pd=36 ps=36
+* nine fingers keep its met1 strips under 2.8 mA/um at ff_hot with 100 uA in
+xn3 vo v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=9 ad=4.8 as=4.8 pd=36 ps=36
 xp3 vo v2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=64 ad=9.6 as=9.6 pd=102.4 ps=102.4
 
 * feedback
@@ -51,17 +52,27 @@ xdrive_n2 high_buf high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xdrive_p2 high_buf high_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * active inverter
-* 2.46 kohm with the driver gates and 20 fF give the active path its own pole near 130 MHz
+* two resistors in parallel (1.23 kohm) and 0.72 pF at ga keep the active path's own pole near
+* 130 MHz with a stiffer ga, so the neutralising capacitor couples little of x's fall into it
 xra v2 ga vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xca ga vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* driver and diode-connected load of one size, a gain of -1.12 to -1.19 at rest
+xra2 v2 ga vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xca ga vss sky130_fd_pr__cap_mim_m3_1 w=60 l=6
+* driver and diode-connected load, a gain of -1.1 to -1.2 at rest
 * hvt pfets at l=0.35 and lvt nfets at l=0.25 rest va 0.52 V below vin at ss_cold but 0.30 V
 * at ff_hot, so the clamp takes over at ss_cold, where v2 rises only 0.15 V in limiting
 * about 1 mA at ss_cold, so the driver sinks the clamp current with va near 0.2 V
-xna va ga vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the driver nfet is 72 rather than 64, so that the high range's 1.5 mA pulse recovers
+* 0.2 ns sooner at ss with the neutralising capacitor in place
+xna va ga vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.25 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpa va ga vdda vdda sky130_fd_pr__pfet_01v8_hvt w=192 l=0.35 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xnl va va vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpl va va vdda vdda sky130_fd_pr__pfet_01v8_hvt w=192 l=0.35 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58
+
+* neutralisation
+* ga swings opposite to va, so 150 fF from ga returns the charge that the clamp's x-to-va
+* capacitance (about 150 fF, overlap and wiring) pushes into x as va climbs back after limiting
+* top plate on the clamp node, so that the bottom plate's substrate capacitance lands on ga
+xcn clamp ga sky130_fd_pr__cap_mim_m3_1 w=12 l=6
 
 * clamp
 * wide, so that 1.2 mA at ss_cold needs vin only about 0.8 V above va

@@ -36,7 +36,7 @@ def scale_device(table, device, factor):
     assert any(row["device"] == device for row in rows)
     for row in rows:
         if row["device"] == device:
-            for key in ("low_ma", "high_ma", "worst_ma"):
+            for key in [name for name in row if name.endswith("_ma")]:
                 row[key] = f"{float(row[key]) * factor:.4f}"
     out = io.StringIO()
     writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
