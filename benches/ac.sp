@@ -2,6 +2,7 @@ nought-echo transimpedance and bandwidth at mid-code
 .include ../spice/tia_analog.spice
 
 .param gain=0
+.param input_dc=0
 
 * supply and enable
 vsupply supply 0 {vdd}
@@ -27,7 +28,8 @@ rnegfix low negfix 50
 rclock low cmp_clk 50
 
 * photodiode and load
-iapd 0 x dc 0 ac 1
+* input_dc is a steady input (ambient light), zero unless a row sets it
+iapd 0 x dc {input_dc} ac 1
 capd x 0 470f
 cload vout 0 200f
 
