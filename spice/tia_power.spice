@@ -7,8 +7,8 @@
 xenable_n_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenable_n_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fan-out of four into the two drivers below
-xenable_p_p en_p en_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
-xenable_p_n en_p en_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xenable_p_p en_p en_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xenable_p_n en_p en_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * en_b to the blocks
 * drives only pull-down and start-up gates
@@ -17,18 +17,18 @@ xen_b_n en_b en_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=
 
 * header gate driver
 * turns about 5 pF of header gate on in under 2 ns at tt
-xgate_p gate en_p vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=1.16 ps=25.74
-xgate_n gate en_p vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
+xgate_p gate en_p vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xgate_n gate en_p vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * headers
 * core, 4.9 mA and 20 mV drop at tt, 13.8 mA and 40 mV at ff_hot
-xheader_a vdda gate vdd vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.25 nf=36 ad=208.8 as=220.4 pd=10.44 ps=91.02
+xheader_a vdda gate vdd vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.25 nf=36 ad=208.8 as=220.4 pd=1450.44 ps=1531.02
 * buffer, 2 mA at tt
-xheader_b vddb gate vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=10 ad=58 as=69.6 pd=2.9 ps=83.48
+xheader_b vddb gate vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48
 * bias and dac, 170 uA at tt and 230 uA at ff_hot with code 31, 22 and 26 mV drop
-xheader_r vddr gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
+xheader_r vddr gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 * comparator, sized for its evaluation peak
-xheader_c vddc gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
+xheader_c vddc gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * bias rail discharge
 * vddr is pulled to vss in power-down so that the filtered bias lines start
