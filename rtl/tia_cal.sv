@@ -90,6 +90,9 @@ module tia_cal (
   // has stayed high for a cycle after its last bit, the margin that done has
   // after the high range's last bit, and the next enable runs the high range
   // alone.
+  // the codes are reset as a search starts and never while valid is low.
+  // valid is cleared without the clock, so an en drop at the edge that sets
+  // done or low_done could otherwise reach the code registers and not done.
   always_ff @(posedge sar_clk or posedge reset)
     if (reset) begin
       state       <= IDLE;
@@ -104,11 +107,14 @@ module tia_cal (
       index       <= 3'd4;
       range_count <= 2'd0;
       search_high <= low_done;
-      code_high   <= 5'd16;
-      if (!low_done) code_low <= 5'd16;
     end else begin
       case (state)
-        IDLE: if (!done) state <= SETTLE;
+        IDLE:
+          if (!done) begin
+            state     <= SETTLE;
+            code_high <= 5'd16;
+            if (!search_high) code_low <= 5'd16;
+          end
         SETTLE: state <= DECIDE;
         DECIDE: begin
           if (search_high) code_high <= decided(code_high, index, cmp);
