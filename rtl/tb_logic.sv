@@ -10,6 +10,20 @@ module tb_logic;
   localparam int COMPARATOR_SIGMA_UV = 2000;
   localparam int DECISIONS = 10;
 
+  // the datasheet's counts, in rising clk edges after en rises: two to
+  // synchronise en, 16 of settling wait, two a bit, msb first, three for the
+  // range change, done one cycle after the tenth decision. the search leaves
+  // its idle state on the edge after the wait ends, and a release of cal_req
+  // with en high reaches the synchroniser two edges later than en would.
+  localparam int SYNC_EDGES = 2;
+  localparam int WAIT_EDGES = 16;
+  localparam int BIT_EDGES = 2;
+  localparam int RANGE_EDGES = 3;
+  localparam int REQUEST_EDGES = 2;
+  localparam int WAIT_END = SYNC_EDGES + WAIT_EDGES;
+  localparam int FIRST_COMPARE = WAIT_END + 2;
+  localparam int TRACE_EDGES = 64;
+
   logic       clk = 1'b0;
   logic       clock_running = 1'b1;
   logic       en = 1'b0;
@@ -48,6 +62,12 @@ module tb_logic;
   realtime         start_time = 0.0;
   realtime         latest_done = 0.0;
   int              steps[3] = '{3000, 4400, 7000};
+
+  // cmp_clk, high and done just after each clk edge since the search's start
+  int              clock_edges = 0;
+  int              en_edge = 0;
+  int              request_edge = 0;
+  logic [2:0]      trace[TRACE_EDGES];
 
   // the codes that done left, read through gain after the search
   logic [4:0]      kept_low = 5'd16;
@@ -105,6 +125,33 @@ module tb_logic;
     check($realtime - enable_time >= SETTLING_NS, "comparator clocked inside the settling window");
     if (high === 1'b1) high_decided = 1'b1;
     else check(!high_decided, "low-range decision after a high-range one");
+  end
+
+  // schedule trace
+  function automatic int start_edge();
+    return en_edge > request_edge + REQUEST_EDGES ? en_edge : request_edge + REQUEST_EDGES;
+  endfunction
+
+  task automatic clear_trace;
+    foreach (trace[index]) trace[index] = 3'bxxx;
+  endtask
+
+  always @(posedge en) begin
+    en_edge = clock_edges;
+    clear_trace();
+  end
+
+  always @(negedge cal_req) begin
+    request_edge = clock_edges;
+    clear_trace();
+  end
+
+  always @(posedge clk) begin
+    int index;
+    clock_edges++;
+    index = clock_edges - start_edge();
+    #1;
+    if (index == clock_edges - start_edge() && index >= 0 && index < TRACE_EDGES) trace[index] = {cmp_clk, high, done};
   end
 
   // a request resets the gate at once and may cut a pulse short, as the search restarts anyway
@@ -269,11 +316,47 @@ module tb_logic;
     enable();
   endtask
 
+  // edge by edge from the start, both searches or the high range's alone
+  function automatic bit compare_due(input int index, input int searches);
+    int bit_index;
+    int offset;
+    offset = index - FIRST_COMPARE;
+    if (searches == 2 && offset >= 5 * BIT_EDGES) begin
+      offset = offset - RANGE_EDGES;
+      if (offset < 5 * BIT_EDGES) return 1'b0;
+    end
+    if (offset < 0 || offset % BIT_EDGES != 0) return 1'b0;
+    bit_index = offset / BIT_EDGES;
+    return bit_index < 5 * searches;
+  endfunction
+
+  task automatic check_schedule(input int searches);
+    int         range_edge;
+    int         done_edge;
+    logic [2:0] expected;
+    range_edge = searches == 2 ? FIRST_COMPARE + 4 * BIT_EDGES + 1 : WAIT_END;
+    done_edge = FIRST_COMPARE + (5 * searches - 1) * BIT_EDGES + (searches == 2 ? RANGE_EDGES : 0) + 2;
+    for (int index = 1; index <= done_edge; index++) begin
+      expected[2] = compare_due(index, searches);
+      expected[0] = index == done_edge;
+      if (index < WAIT_END || index == done_edge) expected[1] = trace[index][1];
+      else expected[1] = index >= range_edge;
+      if (trace[index] !== expected) begin
+        check(1'b0, $sformatf("cmp_clk, high, done %b on clk edge %0d of the search, %b expected", trace[index], index,
+                              expected));
+        break;
+      end
+    end
+  endtask
+
   task automatic wait_done(input bit timed);
     realtime latency;
     while (done !== 1'b1 && $realtime < start_time + DONE_LIMIT_NS + 1000.0) #1;
     latency = $realtime - start_time;
     check(done, "done never rose");
+    if (done === 1'b1) begin
+      #2 check_schedule(expected_decisions / 5);
+    end
     if (done === 1'b1 && timed) begin
       check(latency <= DONE_LIMIT_NS, $sformatf("done %0.0f ns after the start", latency));
       check(decisions == expected_decisions, $sformatf("%0d comparator decisions, %0d expected", decisions,
@@ -369,6 +452,42 @@ module tb_logic;
     hold_code(1000.0, "after en fell behind done");
     check_codes();
     end_case();
+  endtask
+
+  // en falls offset_ns from the clk edge that sets done or keeps the low
+  // range's code, 0 putting both in one time step. either outcome is allowed,
+  // but done must come with both codes searched, and a withheld done with the
+  // request still pending.
+  task automatic drop_at_edge(input string name, input bit done_edge, input real offset_ns);
+    logic [4:0] low_code;
+    begin_case(name, -11000, 23000, 4400);
+    start_search();
+    wait (decisions >= (done_edge ? DECISIONS : DECISIONS / 2));
+    @(posedge clk);
+    @(negedge clk);
+    #(PERIOD / 2 + offset_ns) en = 1'b0;
+    #5;
+    if (done === 1'b1) begin
+      check(done_edge, "done rose at the edge that keeps the low code");
+      check_codes();
+      #300 en = 1'b1;
+      hold_code(1000.0, "after en fell at the done edge");
+      check_codes();
+      end_case();
+    end else begin
+      gain = 1'b0;
+      #1 low_code = trim;
+      check_known("after the drop");
+      #300 enable();
+      wait (decisions >= 1 || done === 1'b1);
+      expected_decisions = high === 1'b1 ? DECISIONS / 2 : DECISIONS;
+      if (done_edge) check(high === 1'b1, "the low range searched again after its code was kept");
+      finish(1);
+      if (expected_decisions == DECISIONS / 2) begin
+        check(acceptable(1'b0, int'(low_code)), "low-range code in power-down");
+        check(kept_low == low_code, "low-range code not kept through the abort");
+      end
+    end
   endtask
 
   task automatic drop_while_settling(input string name, input real low_ns);
@@ -560,6 +679,12 @@ module tb_logic;
     drop("en low 8 ns from 0.5 ns before the done edge", 10, 1, 0.5, 8.0, 1);
     drop_after_done("en low 8 ns from 0.5 ns after the done edge", 0.5, 8.0);
     drop_after_done("en low 300 ns from 2 ns after the done edge", 2.0, 300.0);
+    drop_at_edge("en falling 1 ps before the edge that keeps the low code", 1'b0, -0.001);
+    drop_at_edge("en falling on the edge that keeps the low code", 1'b0, 0.0);
+    drop_at_edge("en falling 1 ps after the edge that keeps the low code", 1'b0, 0.001);
+    drop_at_edge("en falling 1 ps before the done edge", 1'b1, -0.001);
+    drop_at_edge("en falling on the done edge", 1'b1, 0.0);
+    drop_at_edge("en falling 1 ps after the done edge", 1'b1, 0.001);
     drop_while_settling("en low 8 ns in the settling wait", 8.0);
     drop_while_settling("en low 15 ns in the settling wait", 15.0);
 
