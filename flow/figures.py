@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 import json
 import math
+import pathlib
 import re
 import sys
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
+CHECK = re.compile(r"^worst check (recovery|removal) (\S+)$", re.MULTILINE)
+STA_WARNING = re.compile(r"^(?:\[WARNING STA-\d+\] .*|Warning \d+: .*|Warning: .*\bnot found\b.*)$", re.MULTILINE)
 CONSTRAINT_WARNING = re.compile(r"^Warning: There (?:is|are) \d+ .+\.$|^No clocks have been defined\.$", re.MULTILINE)
 POWER = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$", re.MULTILINE)
 SUPPLY_V = 1.95
@@ -46,13 +49,30 @@ def slacks(sta_log):
     if warnings:
         raise FlowError(f"{sta_log}: {' '.join(warnings)}")
     found = {}
-    for kind, value in SLACK.findall(text):
+    for kind, value in SLACK.findall(text) + CHECK.findall(text):
         if kind in found:
             raise FlowError(f"{sta_log}: worst slack {kind} printed twice")
         found[kind] = finite(value, f"{sta_log}: worst slack {kind}")
-    if set(found) != {"max", "min"}:
-        raise FlowError(f"{sta_log}: worst slack lines found for {sorted(found)}")
-    return found["max"], found["min"]
+    missing = {"max", "min", "recovery", "removal"} - set(found)
+    if missing:
+        raise FlowError(f"{sta_log}: no worst slack for {', '.join(sorted(missing))}")
+    return found
+
+
+# an sdc object that is not found leaves its constraint out with only a warning
+def sta_warnings(paths):
+    found = []
+    for path in paths:
+        found += [f"{path}: {line}" for line in STA_WARNING.findall(open(path).read())]
+    if found:
+        raise FlowError("\n".join(found))
+
+
+def flow_logs(folder):
+    paths = sorted(pathlib.Path(folder).glob("*.log"))
+    if not paths:
+        raise FlowError(f"{folder}: no flow logs")
+    return paths
 
 
 def leakage_ua(sta_log):
@@ -62,18 +82,21 @@ def leakage_ua(sta_log):
     return finite(totals[0][2], f"{sta_log}: leakage") / SUPPLY_V * 1e6
 
 
-def main(route_json, drc_count, slow_log, fast_log, leakage_log):
-    slow, fast = slacks(slow_log), slacks(fast_log)
+def main(route_json, drc_count, slow_log, fast_log, leakage_log, log_folder):
+    sta_warnings([slow_log, fast_log, leakage_log, *flow_logs(log_folder)])
+    corners = [slacks(slow_log), slacks(fast_log)]
     print(f"violations = {violations(route_json, drc_count)}")
-    print(f"setup_slack_ns = {min(slow[0], fast[0]):.4f}")
-    print(f"hold_slack_ns = {min(slow[1], fast[1]):.4f}")
+    print(f"setup_slack_ns = {min(min(corner['max'], corner['recovery']) for corner in corners):.4f}")
+    print(f"hold_slack_ns = {min(min(corner['min'], corner['removal']) for corner in corners):.4f}")
+    print(f"recovery_slack_ns = {min(corner['recovery'] for corner in corners):.4f}")
+    print(f"removal_slack_ns = {min(corner['removal'] for corner in corners):.4f}")
     print(f"logic_leakage_ua = {leakage_ua(leakage_log):.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: figures.py ROUTE_JSON DRC_COUNT STA_SLOW STA_FAST STA_LEAKAGE")
+    if len(sys.argv) != 7:
+        sys.exit("usage: figures.py ROUTE_JSON DRC_COUNT STA_SLOW STA_FAST STA_LEAKAGE LOG_FOLDER")
     try:
         sys.exit(main(*sys.argv[1:]))
     except (OSError, FlowError, ValueError) as error:

@@ -24,9 +24,12 @@ for file in "$results/6_final.v" "$results/6_final.spef" "$logs/5_2_route.json" 
 done
 
 # sta, one corner a session
+# the worst slack of each kind of check is printed as well, so that the
+# recovery and removal checks on the asynchronous clears are seen to be timed
 sta_session() {
   local name=$1 liberty=$2
   cat > "$work/sta_$name.tcl" <<TCL
+set sta_recovery_removal_checks_enabled 1
 read_liberty $liberty
 read_verilog $results/6_final.v
 link_design tia_cal
@@ -36,6 +39,14 @@ set_propagated_clock [all_clocks]
 check_setup -verbose
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+foreach delay {max min} {
+  foreach path_end [find_timing_paths -path_delay \$delay -group_path_count 100000 -endpoint_path_count 1] {
+    set role [\$path_end check_role]
+    set slack [\$path_end slack]
+    if {![info exists worst(\$role)] || \$slack < \$worst(\$role)} { set worst(\$role) \$slack }
+  }
+}
+foreach role [lsort [array names worst]] { puts "worst check \$role [sta::format_time \$worst(\$role) 4]" }
 report_checks -path_delay min_max -group_path_count 5 -digits 3
 report_power -digits 6
 TCL
@@ -49,4 +60,4 @@ sta_session leakage "$libs/sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 # figures, the worst of both corners
 python3 "$root/flow/figures.py" "$logs/5_2_route.json" "$reports/6_drc_count.rpt" \
-  "$work/sta_slow.log" "$work/sta_fast.log" "$work/sta_leakage.log"
+  "$work/sta_slow.log" "$work/sta_fast.log" "$work/sta_leakage.log" "$logs"
