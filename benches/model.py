@@ -24,6 +24,9 @@ LIMIT_START = 2e-9
 LIMIT_STOP = 13e-9
 FIT_BAND = (1e6, 3e9)
 DEVICE_STEP = 0.02
+STATIC_SPAN = (-0.1, 0.3)
+STATIC_STEP = 0.005
+LIMIT_SHARE = 0.9
 OPEN_RESISTANCE = 1e9
 OUTPUT_RESISTANCE = 10.0
 LOGIC_WIDTH = 0.02
@@ -306,31 +309,77 @@ def closed_loop(frequency, card):
     return section_response(frequency, card["gbuf"], card["fbuf"], card["qbuf"]) * amplifier * vx
 
 
-def knee(excursion, corner):
-    """Clamp conduction against the input excursion: zero below the corner, then square, then linear."""
-    if excursion < corner:
-        return 0.0
-    if excursion < 2 * corner:
-        return (excursion - corner) ** 2 / (2 * corner)
-    return excursion - 1.5 * corner
+def knee(excursion, corner, width):
+    """Clamp conduction against the input excursion: zero below the corner, square over the width, then linear."""
+    excursion = np.asarray(excursion, dtype=float)
+    square = (excursion - corner) ** 2 / (2 * width)
+    return np.where(excursion < corner, 0.0, np.where(excursion < corner + width, square, excursion - corner - width / 2))
 
 
-def clamp_knee(excursion, vsat, a0):
-    """Where the active path starts: the amplifier's knee, but low enough that the excursion lies on the linear part.
+def clamp_current(excursion, vo, source_current, vx0, vo0, rf1, gin):
+    """What the clamp sinks with x held, the rest of the holding source's current once RF1, gin and the rest
+    term of the model are taken out. ngspice gives the source's current as negative when it delivers."""
+    feedback = (vx0 + excursion - vo) / rf1
+    return -source_current - feedback - gin * excursion - (vo0 - vx0) / rf1
 
-    The clamp that conducts at rest holds x below the amplifier's knee in limiting, and a knee
-    above the excursion would leave the fit no current to place.
+
+def clamp_fit(excursion, current):
+    """Corner, width and slope of the clamp's knee that best fit its static current, from rest to the sweep's end.
+
+    The knee is linear in its slope, so the corner and the width are searched on a grid.
     """
-    return min(vsat / a0, excursion / 2)
+    inside = (excursion >= 0) & (excursion <= STATIC_SPAN[1] + 1e-9)
+    if inside.sum() < 8:
+        raise BenchError("too few points of the static sweep above rest")
+    excursion, current = excursion[inside], current[inside]
+    corners = np.linspace(0, 0.15, 61)
+    widths = np.geomspace(1e-3, 0.3, 121)
+    shapes = knee(excursion[None, None, :], corners[:, None, None], widths[None, :, None])
+    norms = np.sum(shapes * shapes, axis=2)
+    slopes = np.sum(shapes * current, axis=2) / np.where(norms > 0, norms, np.inf)
+    misfit = np.sum((slopes[:, :, None] * shapes - current) ** 2, axis=2)
+    k, j = np.unravel_index(int(np.argmin(misfit)), misfit.shape)
+    if not slopes[k, j] > 0:
+        raise BenchError("the clamp conducts nothing in the static sweep")
+    return dict(gclamp=float(slopes[k, j]), eclamp=float(corners[k]), wclamp=float(widths[j]))
 
 
-def clamp_conductance(excursion, knee_at, rf1, vx0, vo0, vsat, gin=0.0, peak=LIMIT_PEAK):
-    """Clamp conductance that takes what RF1 and the input's rest conductance do not at the limited input excursion."""
-    feedback = (vx0 + excursion - (vo0 - vsat)) / rf1 + gin * excursion
-    share = knee(excursion, knee_at)
-    if share <= 0 or feedback >= peak:
-        raise BenchError(f"input excursion {excursion:.3f} V in limiting leaves no current to the clamp")
-    return (peak - feedback) / share
+def limit_fit(excursion, vo, share=LIMIT_SHARE):
+    """The input excursion at which the amplifier's own swing limits: where its static vo, with x held, has made
+    90 % of its way from rest to its level at the sweep's end.
+
+    A least-squares fit of a second tanh to the static transfer was tried and rejected, because it
+    is ill-conditioned. It ran to the sweep's end at ff_cold_rhigh, where the output's limit alone fits as well.
+    """
+    inside = (excursion >= 0) & (excursion <= STATIC_SPAN[1] + 1e-9)
+    if inside.sum() < 8:
+        raise BenchError("too few points of the static sweep above rest")
+    excursion, vo = excursion[inside], vo[inside]
+    made = (vo[0] - vo) / (vo[0] - vo[-1])
+    if not vo[0] - vo[-1] > 0:
+        raise BenchError("vo does not fall in the static sweep")
+    beyond = np.nonzero(made >= share)[0]
+    k = int(beyond[0])
+    if k == 0:
+        return float(excursion[0])
+    part = (share - made[k - 1]) / (made[k] - made[k - 1])
+    return float(excursion[k - 1] + part * (excursion[k] - excursion[k - 1]))
+
+
+def output_limit(swing, a0, elim):
+    """vsat that gives the limited swing behind the amplifier's own limit of a0 elim."""
+    if not 0 < swing < a0 * elim:
+        raise BenchError(f"a limited swing of {swing:.3f} V lies outside the amplifier's own {a0 * elim:.3f} V")
+    low, high = swing, swing
+    while high * math.tanh(a0 * elim / high) < swing:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle * math.tanh(a0 * elim / middle) < swing:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def db(value):
@@ -339,6 +388,11 @@ def db(value):
 
 def error_db(model, transistors):
     return abs(model - transistors)
+
+
+def signed_error(model, transistors):
+    """The model's figure less the transistors'."""
+    return model - transistors
 
 
 def error_pct(model, transistors):
@@ -406,13 +460,15 @@ def window_mean(time, voltage, start, stop):
 # transistor runs
 
 def transistor_deck(header, netlist, vdd, name, analog=ANALOG):
-    """Closed loop, the loop opened at the first-stage gate twice, codes 0 and 31, and a 1.5 mA pulse.
+    """Closed loop, x held and swept, the loop opened at the first-stage gate twice, codes 0 and 31, and a 1.5 mA
+    pulse.
 
     The zero-volt source between x and the gate carries no ac in the closed loop, so one circuit
     serves every run, and the open loop rests at the closed loop's operating point. In the first
     open run x is left to the network, for the summing node's fit. In the second a 1 F capacitor
     holds x to the gate's drive, so vo carries the network's closed-loop load and -vo/vin is the
-    amplifier's gain as the loop sees it.
+    amplifier's gain as the loop sees it. The static sweep holds x from 0.1 V below its rest to 0.3 V above it
+    through 1 mOhm, which is 1 TOhm in every other run.
     """
     gain = RANGES.index(name)
     pulse = (f"pwl(0 0 {LIMIT_START} 0 {LIMIT_START + 1e-9} {LIMIT_PEAK} {LIMIT_START + 5e-9} {LIMIT_PEAK} "
@@ -456,10 +512,14 @@ cload vout 0 200f
 vbreak vin x dc 0 ac 0
 cforce x force 1e-18
 vforce force 0 dc 0 ac 0
+
+* x held for the static sweep only
+rhold x hold 1e12
+vhold hold 0 dc 0
 xanalog x vin vin summing summing vout vo vrep pos3 pos2 pos1 pos0 neg3 neg2 neg1 neg0 negfix high
 + cmp_clk cmp en vdd 0 tia_analog
 
-.save v(x) v(vin) v(vo) v(vout) i(vbreak) v(xanalog.vdda)
+.save v(x) v(vin) v(vo) v(vout) i(vbreak) i(vhold) v(xanalog.vdda)
 
 .control
 set num_threads=1
@@ -468,6 +528,13 @@ echo op_x = $&v(x)
 echo op_vo = $&v(vo)
 echo op_vout = $&v(vout)
 echo op_vdda = $&v(xanalog.vdda)
+let static_low = v(x) {STATIC_SPAN[0]:+}
+let static_high = v(x) {STATIC_SPAN[1]:+}
+alter rhold = 1m
+dc vhold $&static_low $&static_high {STATIC_STEP}
+wrdata static_{name}.txt v(x) v(vo) i(vhold)
+alter rhold = 1e12
+
 ac dec 20 100k 20g
 wrdata closed_{name}.txt v(x) v(vo) v(vout)
 
@@ -646,7 +713,8 @@ def transistor_runs(folder, header, netlist, vdd, analog=ANALOG):
             closed=read_wrdata(folder / f"closed_{name}.txt", 3, complex_values=True),
             open=read_wrdata(folder / f"open_{name}.txt", 5, complex_values=True),
             gain=read_wrdata(folder / f"gain_{name}.txt", 3, complex_values=True),
-            limit=read_wrdata(folder / f"limit_{name}.txt", 3))
+            limit=read_wrdata(folder / f"limit_{name}.txt", 3),
+            static=read_wrdata(folder / f"static_{name}.txt", 3))
 
     try:
         network = feedback_network(pathlib.Path(netlist).read_text())
@@ -690,18 +758,19 @@ def range_card(run, devices, name, cf=None, cb=0.0):
     op = run["op"]
     card = small_signal_card(run, devices, name, cf=cf, cb=cb)
 
-    time, (x, _, out) = run["limit"]
+    time, (_, _, out) = run["limit"]
     swing = limited_level(time, out, LIMIT_START) - op["op_vout"]
-    excursion = limited_level(time, x, LIMIT_START) - op["op_x"]
-    vsat = swing / card["gbuf"]
-    if vsat <= 0:
+    if swing <= 0:
         raise BenchError(f"the output swing at {LIMIT_PEAK:g} A in the {name} range is {swing:.3f} V")
-    eclamp = clamp_knee(excursion, vsat, card["a0"])
-    gclamp = clamp_conductance(excursion, eclamp, feedback_resistance(devices, name), op["op_x"], op["op_vo"], vsat,
-                               card["gin"])
+    sweep, (x, vo, source_current) = run["static"]
+    excursion = x - op["op_x"]
+    elim = limit_fit(excursion, vo)
+    vsat = output_limit(swing / card["gbuf"], card["a0"], elim)
+    clamp = clamp_fit(excursion, clamp_current(excursion, vo, source_current, op["op_x"], op["op_vo"],
+                                               feedback_resistance(devices, name), card["gin"]))
 
     card.update(
-        vsat=vsat, gclamp=gclamp, eclamp=eclamp,
+        elim=elim, vsat=vsat, **clamp,
         dac_step_mv=1000 * (op["code0_vo"] - op["code31_vo"]) / 31,
         vx0=op["op_x"], vo0=op["op_vo"], vout0=op["op_vout"],
         rout=OUTPUT_RESISTANCE, vlogic=LOGIC_WIDTH)
@@ -838,6 +907,8 @@ def range_figures(name, run, card, model_op, frequency, model_out, time, outputs
     rest = model_op[f"model_op_vout{suffix}"]
     crossings = [crossing_time(time, voltage, rest + THRESHOLD, PULSE_START) - PULSE_START for voltage in outputs]
     limit_time, (_, _, limit_out) = run["limit"]
+    model_width = 1e9 * pulse_width(time, outputs[-1], rest, PULSE_START)
+    transistor_width = 1e9 * pulse_width(limit_time, limit_out, op["op_vout"], LIMIT_START)
 
     figures = {
         f"zt_error{suffix}_db": error_db(model_zt, transistor_zt),
@@ -849,8 +920,9 @@ def range_figures(name, run, card, model_op, frequency, model_out, time, outputs
         f"model_bw{suffix}_mhz": model_bw / 1e6,
         f"transistor_bw{suffix}_mhz": transistor_bw / 1e6,
         f"walk{suffix}_ns": 1e9 * walk(crossings),
-        f"model_width{suffix}_ns": 1e9 * pulse_width(time, outputs[-1], rest, PULSE_START),
-        f"transistor_width{suffix}_ns": 1e9 * pulse_width(limit_time, limit_out, op["op_vout"], LIMIT_START),
+        f"model_width{suffix}_ns": model_width,
+        f"transistor_width{suffix}_ns": transistor_width,
+        f"width_error{suffix}_ns": signed_error(model_width, transistor_width),
         # the step and the swing are fitted to the transistors, so they agree by construction
         f"transistor_step{suffix}_mv": card["dac_step_mv"],
         f"fitted_step{suffix}_mv": 1000 * (model_op[f"model_code0_vo{suffix}"]

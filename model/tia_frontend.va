@@ -29,9 +29,11 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
     parameter real gbuf = 1.0 from (0:inf);         // open loop: -vout/vo at 1 MHz
     parameter real fbuf = 2.6e9 from (0:inf);       // open loop: second-order section of -vout/vo, 200 fF load
     parameter real qbuf = 0.9 from (0:inf);         // open loop: its quality factor
-    parameter real vsat = 0.56 from (0:inf);        // limit: vout swing at 1.5 mA over gbuf
-    parameter real gclamp = 8e-3 from [0:inf);      // limit: x at 1.5 mA
-    parameter real eclamp = 0.04 from (0:inf);      // limit: vsat/a0, at most half of x's excursion at 1.5 mA
+    parameter real elim = 0.07 from (0:inf);        // limit: static vo with x held, the amplifier's own limit
+    parameter real vsat = 0.52 from (0:inf);        // limit: vout swing at 1.5 mA over gbuf, behind elim
+    parameter real gclamp = 9.5e-3 from [0:inf);    // limit: static clamp current with x held, slope
+    parameter real eclamp = 0 from [0:inf);         // limit: the same, corner of the knee
+    parameter real wclamp = 0.15 from (0:inf);      // limit: the same, width of the knee
     parameter real dac_step_mv = 6.2;               // op: vo at codes 0 and 31
     parameter real vx0 = 0.82;                      // op: code 16
     parameter real vo0 = 0.82;                      // op: code 16
@@ -55,7 +57,9 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
         e = V(x, vss) - vx0;
 
         // amplifier, a real pole, a doublet, then a second-order section
-        I(p1) <+ V(p1) + a0 * e + ddt(V(p1)) / (`M_TWO_PI * fp1);
+        // the drive limits at elim, as the first stage does at its rail, so a long overload leaves the
+        // poles only a little beyond the output's limit and the release is not held back
+        I(p1) <+ V(p1) + a0 * elim * tanh(e / elim) + ddt(V(p1)) / (`M_TWO_PI * fp1);
         I(doublet) <+ V(doublet) + ddt(V(doublet)) / (`M_TWO_PI * fdp) - V(p1) - ddt(V(p1)) / (`M_TWO_PI * fdz);
         I(p2) <+ V(p2) - V(doublet) + V(p3) / qp2 + ddt(V(p3)) / (`M_TWO_PI * fp2);
         I(p3) <+ V(p3) - ddt(V(p2)) / (`M_TWO_PI * fp2);
@@ -83,13 +87,13 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
         // it also sinks what the amplifier's rest levels drive through rf1, so the model rests at vx0 and vo0
         I(x, vss) <+ on * (gin * e + (vo0 - vx0) / rf1);
 
-        // active path, off until the amplifier reaches its swing
+        // active path, square from its corner over wclamp, then linear
         if (e < eclamp)
             iclamp = 0;
-        else if (e < 2 * eclamp)
-            iclamp = gclamp * (e - eclamp) * (e - eclamp) / (2 * eclamp);
+        else if (e < eclamp + wclamp)
+            iclamp = gclamp * (e - eclamp) * (e - eclamp) / (2 * wclamp);
         else
-            iclamp = gclamp * (e - 1.5 * eclamp);
+            iclamp = gclamp * (e - eclamp - wclamp / 2);
         I(x, vss) <+ on * iclamp;
 
         // trim dac, offset binary into the summing node

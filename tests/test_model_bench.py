@@ -16,9 +16,10 @@ spec.loader.exec_module(bench)
 FREQUENCY = np.logspace(5, math.log10(20e9), 300)
 CARD = dict(high=0, a0=14.9, fp1=1.3e9, fdz=200e6, fdp=170e6, fp2=3.3e9, qp2=1.3, rf1a=2900.0, rf1b=3000.0,
             ron=70.0, roff=1e9, cmid=330e-15, cf=34e-15, cb=60e-15, gin=34e-6, cin=590e-15, cmiller=820e-15, fmiller=100e6,
-            gbuf=1.035, fbuf=2.6e9, qbuf=0.93, vsat=0.56, gclamp=7e-3, eclamp=0.0376, dac_step_mv=6.2,
+            gbuf=1.035, fbuf=2.6e9, qbuf=0.93, elim=0.06, vsat=0.6, gclamp=9.5e-3, eclamp=0.02, wclamp=0.12,
+            dac_step_mv=6.2,
             vx0=0.82, vo0=0.82, vout0=0.84, rout=10.0, vlogic=0.02)
-CARD_HIGH = dict(CARD, high=1, a0=6.0, gin=1.7e-3, cmiller=-330e-15, fmiller=160e6, cmid=115e-15, dac_step_mv=1.8, vo0=1.18,
+CARD_HIGH = dict(CARD, high=1, a0=14.6, gin=1.7e-3, cmiller=-330e-15, fmiller=160e6, cmid=115e-15, dac_step_mv=1.8, vo0=1.18,
                  vout0=0.47)
 # the card's cin split between the amplifier's input and the summing node's own capacitance
 GATE_CIN, NODE_C = 400e-15, 190e-15
@@ -45,17 +46,28 @@ def open_loop(p):
     return vx, vin, vo, vout, -gate * vin
 
 
-def synthetic_run(p, excursion=0.21, swing=0.58):
+def static_sweep(p, name):
+    """x held from 0.1 V below rest to 0.3 V above it, with vo and the holding source's current as the model gives them."""
+    excursion = np.arange(-0.1, 0.3001, 0.005)
+    swing = p["vsat"]
+    vo = p["vo0"] - swing * np.tanh(p["a0"] * p["elim"] * np.tanh(excursion / p["elim"]) / swing)
+    rf1 = bench.feedback_resistance(p, name)
+    clamp = p["gclamp"] * bench.knee(excursion, p["eclamp"], p["wclamp"])
+    into_x = (p["vx0"] + excursion - vo) / rf1 + p["gin"] * excursion + (p["vo0"] - p["vx0"]) / rf1 + clamp
+    return p["vx0"] + excursion, (p["vx0"] + excursion, vo, -into_x)
+
+
+def synthetic_run(p, swing=0.58):
     """The runs of one range of a front end that follows the model's equations."""
     gain = amplifier(p)
     time = np.linspace(0, 16e-9, 1601)
     on = (time > bench.LIMIT_START + 1e-9) & (time < bench.LIMIT_START + 6e-9)
-    x = p["vx0"] + excursion * on
+    x = p["vx0"] + 0.21 * on
     step = p["dac_step_mv"] * 1e-3
     op = dict(op_x=p["vx0"], op_vo=p["vo0"], op_vout=p["vout0"], code0_vo=p["vo0"] + 16 * step,
               code31_vo=p["vo0"] - 15 * step)
     return dict(op=op, open=(FREQUENCY, open_loop(p)), gain=(FREQUENCY, (np.ones_like(gain), -gain, gain)),
-                limit=(time, (x, x, p["vout0"] + swing * on)))
+                limit=(time, (x, x, p["vout0"] + swing * on)), static=static_sweep(p, bench.RANGES[p["high"]]))
 
 
 # fits
@@ -149,7 +161,13 @@ def test_card_from_a_known_front_end(p):
     assert card["gbuf"] == pytest.approx(p["gbuf"], abs=0, rel=1e-3)
     for key in ("cf", "cmid", "gin", "cin", "fbuf", "qbuf", "fp2", "qp2"):
         assert card[key] == pytest.approx(p[key], abs=0, rel=0.03), key
-    assert card["vsat"] == pytest.approx(0.58 / p["gbuf"], abs=0, rel=1e-3)
+    assert card["vsat"] * math.tanh(card["a0"] * card["elim"] / card["vsat"]) == pytest.approx(0.58 / p["gbuf"],
+                                                                                            abs=0, rel=1e-6)
+    excursion, (_, vo, _) = static_sweep(p, name)
+    assert card["elim"] == pytest.approx(bench.limit_fit(excursion - p["vx0"], vo), abs=0, rel=1e-9)
+    assert card["gclamp"] == pytest.approx(p["gclamp"], abs=0, rel=0.03)
+    assert card["eclamp"] == pytest.approx(p["eclamp"], abs=0.003)
+    assert card["wclamp"] == pytest.approx(p["wclamp"], abs=0, rel=0.06)
     assert card["dac_step_mv"] == pytest.approx(p["dac_step_mv"], abs=0, rel=1e-3)
     closed = bench.closed_loop(FREQUENCY, p)
     assert bench.db(bench.closed_loop(FREQUENCY, card)) == pytest.approx(bench.db(closed), abs=0.05)
@@ -213,6 +231,17 @@ def test_stand_in_front_end(tmp_path):
     for key in ("rf1a", "rf1b", "ron", "roff"):
         assert devices[key] == pytest.approx(STAND_IN[key], abs=0, rel=1e-4), key
 
+    # the stand-in's clamp is the 34 uS that gin takes, so its static sweep leaves the clamp nothing
+    for name in bench.RANGES:
+        op = runs[name]["op"]
+        _, (x, vo, source_current) = runs[name]["static"]
+        excursion = x - op["op_x"]
+        assert excursion[0] == pytest.approx(-0.1, abs=1e-5) and excursion[-1] == pytest.approx(0.3, abs=1e-5)
+        assert vo[0] - vo[-1] == pytest.approx(0.4 * STAND_IN["a0"], abs=0, rel=0.01)
+        clamp = bench.clamp_current(excursion, vo, source_current, op["op_x"], op["op_vo"],
+                                    bench.feedback_resistance(devices, name), STAND_IN["gin"])
+        assert np.max(np.abs(clamp)) < 0.02 * STAND_IN["gin"] * 0.3
+
     buffer_pair = 1 / (2 * math.pi * math.sqrt(9.382e-9 * 300e-15))
     buffer_quality = math.sqrt(9.382e-9 / 300e-15) / 196.5
     cards = bench.fit_cards(runs, devices, bench.small_signal_card)
@@ -242,12 +271,13 @@ def test_stand_in_front_end(tmp_path):
 # the feedback network of the core
 
 @pytest.mark.parametrize("case, rf1a, rf1b", [("model_core_extracted.spice", "l=11.5", "l=12"),
+                                              ("model_core_neutralised.spice", "l=11.5", "l=12"),
                                               ("model_core_continued.spice", "l=5.75", "l=6")])
 def test_feedback_network_of_the_core(case, rf1a, rf1b):
     network = bench.feedback_network((CASES / case).read_text())
     assert network["rf1a"] == ("sky130_fd_pr__res_high_po_1p41", rf1a)
     assert network["rf1b"] == ("sky130_fd_pr__res_high_po_1p41", rf1b)
-    kinds = sorted((kind, values) for kind, _, _, values in network["switch"])
+    kinds = sorted((kind, " ".join(values.split()[:3])) for kind, _, _, values in network["switch"])
     assert kinds == [("nfet", "w=110 l=0.15 nf=22"), ("pfet", "w=220 l=0.35 nf=44")]
 
 
@@ -288,35 +318,80 @@ def test_open_resistance_cancels_leakage_and_has_a_floor():
 # limiting
 
 def test_knee_is_continuous_and_zero_below_its_corner():
-    corner = 0.04
-    assert bench.knee(0.0, corner) == 0
-    assert bench.knee(corner * 0.999, corner) == 0
-    assert bench.knee(2 * corner - 1e-9, corner) == pytest.approx(bench.knee(2 * corner + 1e-9, corner), abs=1e-8)
-    assert bench.knee(0.2, corner) == pytest.approx(0.2 - 0.06)
+    corner, width = 0.02, 0.1
+    assert bench.knee(0.0, corner, width) == 0
+    assert bench.knee(corner * 0.999, corner, width) == 0
+    assert bench.knee(0.07, corner, width) == pytest.approx(0.05 ** 2 / 0.2)
+    edge = corner + width
+    assert bench.knee(edge - 1e-9, corner, width) == pytest.approx(bench.knee(edge + 1e-9, corner, width), abs=1e-8)
+    assert bench.knee(0.2, corner, width) == pytest.approx(0.2 - 0.02 - 0.05)
 
 
-def test_clamp_knee_stays_below_half_the_excursion():
-    assert bench.clamp_knee(0.21, 0.56, 14.0) == pytest.approx(0.04)
-    assert bench.clamp_knee(0.116, 0.92, 5.7) == pytest.approx(0.058)
+def test_clamp_current_takes_out_rf1_gin_and_the_rest_term():
+    # 0.1 V above a rest of 0.8 V with vo at 0.3 V: 120 uA through 5 kohm, 5 uA through 50 uS, 4 uA of rest term
+    into_x = 120e-6 + 5e-6 + 4e-6 + 300e-6
+    found = bench.clamp_current(0.1, 0.3, -into_x, 0.8, 0.82, 5000.0, 50e-6)
+    assert found == pytest.approx(300e-6, abs=1e-12)
+    assert bench.clamp_current(0.1, 0.3, into_x, 0.8, 0.82, 5000.0, 50e-6) < 0
 
 
-def test_clamp_conductance_takes_what_rf1_leaves():
-    vsat, a0, rf1 = 0.56, 14.0, 2900.0
-    feedback = (0.82 + 0.2 - (0.82 - vsat)) / rf1
-    expected = (1.5e-3 - feedback) / (0.2 - 1.5 * vsat / a0)
-    assert bench.clamp_conductance(0.2, vsat / a0, rf1, 0.82, 0.82, vsat) == pytest.approx(expected, abs=0, rel=1e-9)
+@pytest.mark.parametrize("corner, width", [(0.0, 0.15), (0.04, 0.02)])
+def test_clamp_fit_recovers_its_knee(corner, width):
+    excursion = np.arange(-0.1, 0.3001, 0.005)
+    found = bench.clamp_fit(excursion, 9e-3 * bench.knee(excursion, corner, width))
+    assert found["gclamp"] == pytest.approx(9e-3, abs=0, rel=0.02)
+    assert found["eclamp"] == pytest.approx(corner, abs=0.003)
+    assert found["wclamp"] == pytest.approx(width, abs=0, rel=0.06)
 
 
-def test_clamp_conductance_fails_below_the_knee():
+def test_clamp_fit_fails_without_current_or_points():
+    excursion = np.arange(-0.1, 0.3001, 0.005)
     with pytest.raises(bench.BenchError):
-        bench.clamp_conductance(0.01, 0.04, 2900.0, 0.82, 0.82, 0.56)
+        bench.clamp_fit(excursion, np.zeros_like(excursion))
+    with pytest.raises(bench.BenchError):
+        bench.clamp_fit(excursion[:22], np.ones(22))
 
 
-# levels and bandwidth
+def test_limit_fit_of_a_single_tanh():
+    excursion = np.arange(-0.1, 0.3001, 0.001)
+    vo = 0.8 - 0.5 * np.tanh(15 * excursion / 0.5)
+    expected = 0.5 / 15 * math.atanh(0.9 * math.tanh(15 * 0.3 / 0.5))
+    assert bench.limit_fit(excursion, vo) == pytest.approx(expected, abs=0.0005)
+    # twice the gain limits at half the excursion
+    assert bench.limit_fit(excursion, 0.8 - 0.5 * np.tanh(30 * excursion / 0.5)) == pytest.approx(
+        0.5 / 30 * math.atanh(0.9), abs=0.0005)
+
+
+def test_limit_fit_fails_on_a_rising_or_short_sweep():
+    excursion = np.arange(-0.1, 0.3001, 0.005)
+    with pytest.raises(bench.BenchError):
+        bench.limit_fit(excursion, 0.8 + 0.5 * np.tanh(15 * excursion / 0.5))
+    with pytest.raises(bench.BenchError):
+        bench.limit_fit(excursion[:22], np.linspace(1, 0, 22))
+
+
+def test_output_limit_gives_the_swing():
+    vsat = bench.output_limit(0.5, 15.0, 0.06)
+    assert vsat * math.tanh(15.0 * 0.06 / vsat) == pytest.approx(0.5, abs=0, rel=1e-9)
+    assert vsat > 0.5
+    # a larger internal limit leaves the output's limit nearer the swing
+    assert bench.output_limit(0.5, 15.0, 0.2) < vsat
+
+
+@pytest.mark.parametrize("swing", [0.9, 1.2, 0.0])
+def test_output_limit_fails_beyond_the_amplifier(swing):
+    with pytest.raises(bench.BenchError):
+        bench.output_limit(swing, 15.0, 0.06)
+
 
 @pytest.mark.parametrize("model, transistors", [(69.4, 68.9), (68.9, 69.4)])
 def test_error_in_both_orders(model, transistors):
     assert bench.error_db(model, transistors) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("model, transistors, expected", [(6.58, 6.35, 0.23), (6.35, 6.58, -0.23)])
+def test_width_error_is_the_model_less_the_transistors(model, transistors, expected):
+    assert bench.signed_error(model, transistors) == pytest.approx(expected, abs=1e-12)
 
 
 @pytest.mark.parametrize("model, expected", [(440.0, 10.0), (360.0, -10.0), (200.0, -50.0)])
@@ -441,7 +516,8 @@ def test_model_agrees_with_its_equations(tmp_path):
 
     last = walkers[len(bench.PEAKS_UA) - 1]
     swing = bench.limited_level(time, last, bench.PULSE_START) - CARD["vout0"]
-    assert swing == pytest.approx(CARD["vsat"] * CARD["gbuf"], abs=0, rel=0.01)
+    limit = CARD["vsat"] * math.tanh(CARD["a0"] * CARD["elim"] / CARD["vsat"])
+    assert swing == pytest.approx(limit * CARD["gbuf"], abs=0, rel=0.01)
 
 
 def test_switch_figures():
