@@ -367,7 +367,11 @@ def limit_fit(excursion, vo, share=LIMIT_SHARE):
 
 
 def output_limit(swing, a0, elim):
-    """vsat that gives the limited swing behind the amplifier's own limit of a0 elim."""
+    """vsat that gives the limited swing behind the amplifier's own limit of a0 elim.
+
+    The caller scales a0 by tanh(excursion / elim) at the pulse's own excursion, where the drive
+    is not yet fully limited.
+    """
     if not 0 < swing < a0 * elim:
         raise BenchError(f"a limited swing of {swing:.3f} V lies outside the amplifier's own {a0 * elim:.3f} V")
     low, high = swing, swing
@@ -758,14 +762,15 @@ def range_card(run, devices, name, cf=None, cb=0.0):
     op = run["op"]
     card = small_signal_card(run, devices, name, cf=cf, cb=cb)
 
-    time, (_, _, out) = run["limit"]
+    time, (x_limited, _, out) = run["limit"]
     swing = limited_level(time, out, LIMIT_START) - op["op_vout"]
+    excursion_limited = limited_level(time, x_limited, LIMIT_START) - op["op_x"]
     if swing <= 0:
         raise BenchError(f"the output swing at {LIMIT_PEAK:g} A in the {name} range is {swing:.3f} V")
     sweep, (x, vo, source_current) = run["static"]
     excursion = x - op["op_x"]
     elim = limit_fit(excursion, vo)
-    vsat = output_limit(swing / card["gbuf"], card["a0"], elim)
+    vsat = output_limit(swing / card["gbuf"], card["a0"] * math.tanh(excursion_limited / elim), elim)
     clamp = clamp_fit(excursion, clamp_current(excursion, vo, source_current, op["op_x"], op["op_vo"],
                                                feedback_resistance(devices, name), card["gin"]))
 

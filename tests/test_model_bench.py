@@ -46,6 +46,10 @@ def open_loop(p):
     return vx, vin, vo, vout, -gate * vin
 
 
+# small enough that the drive is not yet fully limited, as at ff_cold_rhigh
+LIMITED_EXCURSION = 0.06
+
+
 def static_sweep(p, name):
     """x held from 0.1 V below rest to 0.3 V above it, with vo and the holding source's current as the model gives them."""
     excursion = np.arange(-0.1, 0.3001, 0.005)
@@ -62,7 +66,7 @@ def synthetic_run(p, swing=0.58):
     gain = amplifier(p)
     time = np.linspace(0, 16e-9, 1601)
     on = (time > bench.LIMIT_START + 1e-9) & (time < bench.LIMIT_START + 6e-9)
-    x = p["vx0"] + 0.21 * on
+    x = p["vx0"] + LIMITED_EXCURSION * on
     step = p["dac_step_mv"] * 1e-3
     op = dict(op_x=p["vx0"], op_vo=p["vo0"], op_vout=p["vout0"], code0_vo=p["vo0"] + 16 * step,
               code31_vo=p["vo0"] - 15 * step)
@@ -161,8 +165,9 @@ def test_card_from_a_known_front_end(p):
     assert card["gbuf"] == pytest.approx(p["gbuf"], abs=0, rel=1e-3)
     for key in ("cf", "cmid", "gin", "cin", "fbuf", "qbuf", "fp2", "qp2"):
         assert card[key] == pytest.approx(p[key], abs=0, rel=0.03), key
-    assert card["vsat"] * math.tanh(card["a0"] * card["elim"] / card["vsat"]) == pytest.approx(0.58 / p["gbuf"],
-                                                                                            abs=0, rel=1e-6)
+    drive = card["a0"] * card["elim"] * math.tanh(LIMITED_EXCURSION / card["elim"])
+    assert math.tanh(LIMITED_EXCURSION / card["elim"]) < 0.9
+    assert card["vsat"] * math.tanh(drive / card["vsat"]) == pytest.approx(0.58 / p["gbuf"], abs=0, rel=1e-6)
     excursion, (_, vo, _) = static_sweep(p, name)
     assert card["elim"] == pytest.approx(bench.limit_fit(excursion - p["vx0"], vo), abs=0, rel=1e-9)
     assert card["gclamp"] == pytest.approx(p["gclamp"], abs=0, rel=0.03)
