@@ -1,19 +1,19 @@
 # tia_frontend
 
-tia_frontend.va is a behavioural model of tia_analog at code 16 and at any other trim code, in either gain range, compiled by `make model` with OpenVAF into build/model/tia_frontend.osdi. It is continuous time only. The amplifier is a gain a0 with a real pole, a pole-zero doublet and a second-order section, driving vo through a tanh limiter of height vsat. The feedback network closes the loop onto the summing node x. It holds RF1a from x to a midpoint, RF1b from the midpoint to vo, the range switch across RF1b, the midpoint's capacitance cmid to vss, CF across RF1a, from the midpoint to x, as the core draws it, and cb across RF1b (the open switch and its wiring, 68 to 69 fF; the closed switch hides it in the low range). The node carries the capacitance cin, a Miller part cmiller that fades above fmiller, and a conductance gin. gin is the clamp's conduction at rest, which the active inverter enlarges by driving the clamp's source against x. The APD's 470 fF is placed outside the model, as in every testbench. The buffer is an inverting gain gbuf with a second-order section, fitted with the 200 fF load in place.
+tia_frontend.va is a behavioural model of tia_analog at code 16 and at any other trim code, in either gain range, compiled by `make model` with OpenVAF into build/model/tia_frontend.osdi. It is continuous time only. The amplifier is a gain a0 with a real pole, a pole-zero doublet and a second-order section, driving vo through a tanh limiter of height vsat. Its drive is itself limited by a tanh at the input excursion elim, as the first stage limits at its rail. The feedback network closes the loop onto the summing node x. It holds RF1a from x to a midpoint, RF1b from the midpoint to vo, the range switch across RF1b, the midpoint's capacitance cmid to vss, CF across RF1a, from the midpoint to x, as the core draws it, and cb across RF1b (the open switch and its wiring, 68 to 69 fF; the closed switch hides it in the low range). The node carries the capacitance cin, a Miller part cmiller that fades above fmiller, and a conductance gin. gin is the clamp's conduction at rest, which the active inverter enlarges by driving the clamp's source against x. The APD's 470 fF is placed outside the model, as in every testbench. The buffer is an inverting gain gbuf with a second-order section, fitted with the 200 fF load in place.
 
-Large photocurrents are sunk at x by the active path, which conducts once the input excursion passes eclamp, so the output swing saturates and the input stays within a few hundred millivolts. The trim DAC is a current into x of (code - 16) steps, scaled so that one step moves vo by dac_step_mv. While en is low, vo and vout are pulled to vss and the model has no transimpedance.
+Large photocurrents are sunk at x by the active path, so the output swing saturates and the input stays within a few hundred millivolts. The active path conducts as the square of the input excursion above eclamp over the width wclamp and linearly with the slope gclamp beyond it. Without the limit at elim, a 1.5 mA pulse drove the amplifier's poles about six times past the output's limit, and the model's pulse came out 0.25 to 0.66 ns wider than the transistors' (design review, R71). The trim DAC is a current into x of (code - 16) steps, scaled so that one step moves vo by dac_step_mv. While en is low, vo and vout are pulled to vss and the model has no transimpedance.
 
 ## Ranges
 
-The range is the parameter high, and each range has its own card, because the amplifier's gain, the clamp's rest conduction, the DAC step and the rest levels all differ between them. The bench writes both cards to model_card.spice as frontend (high=0) and frontend_high (high=1).
+The range is the parameter high. The bench writes both cards to model_card.spice as frontend (high=0) and frontend_high (high=1). Each card is fitted to its own range's runs. In the runs of the model bench at the five corners on commit 4412080 (`signoff sim signoff/tia.toml model --corner C -j 2`), a0, gin, cin, cmiller, elim, vsat and the rest levels vx0, vo0 and vout0 agree between the ranges within 2 %, and dac_step_mv within 2.3 %. The clamp's fit agrees within 5 % in gclamp and wclamp, and eclamp is the same or one 2.5 mV step of its grid apart. The ranges differ in the upper poles (fp1 5 to 23 % and fp2 11 to 16 % higher in the high range) and in cmid, which carries the closed switch's channel in the low range (11 to 83 % more in the high range at four corners, 1.4 % less at ff_cold_rhigh). cf and cb are one fit shared by both cards.
+
+A rest current of (vo0 - vx0) over the range's DC feedback resistance is sunk at x, so the model rests exactly at vx0 and vo0. It is 0.2 to 0.3 µA in both ranges (0.02 µA at ff_cold_rhigh).
 
 | Range | high | Switch across RF1b | Midpoint |
 |---|---|---|---|
 | low | 0 | ron, so RF1b is nearly shorted | cmid includes the closed switch's channel |
 | high | 1 | roff | cmid of the open switch's junctions, which adds a zero near 1 GHz |
-
-A rest current of (vo0 - vx0) over the range's DC feedback resistance is sunk at x, so the model rests exactly at vx0 and vo0. It is a fraction of a microampere in the low range. In the high range of the current core the clamp conducts tens of microamperes at rest, and this term carries that current.
 
 ## Ports
 
@@ -32,6 +32,8 @@ Every parameter is fitted by benches/model.py to transistor runs of tia_analog a
 
 A zero-volt source between x and the first-stage gate opens the loop, and the clamp is tied to the gate side, so the operating point is the closed loop's. Two open-loop sweeps are run with a 1 V ac drive on the gate. In the first, x is left to the network, and the source's own current is the input admittance of the gate and the clamp together. With the feedback devices known, the current balance at x gives CF, cmid and the node's capacitance (the APD's 470 fF is subtracted). In the second, a 1 F capacitor holds x to the drive, so vo carries exactly the load that the closed loop puts on it. With x left free the network loads vo differently, and the amplifier's output resistance then makes the gain 3 % (low range) to 7 % (high range) too high at ss_cold_rlow.
 
+A DC sweep then holds x through 1 mΩ from 0.1 V below its rest to 0.3 V above it, in 5 mV steps, with the loop opened the same way (the resistor is 1 TΩ in every other run). vo against the excursion gives elim, and the holding source's current, less what RF1, gin and the rest term carry, is the clamp's static current. A least-squares fit of a second tanh to the static transfer was tried for elim and dropped, because it ran to the end of the sweep at ff_cold_rhigh, where the output's limit alone fits as well.
+
 The amplifier's upper poles are complex (qp2 of 0.97 to 1.12 at tt, ss_cold_rlow and ff_cold_rhigh on the schematic core). Fitted as two real poles they met at one point. The doublet, between 100 and 210 MHz, comes from the active inverter's input filter, which loads v2. The buffer peaks with its own feedback (qbuf of 0.80 to 0.92), so a single pole would miss its response by 1.3 dB at 1 GHz.
 
 RF1a, RF1b and the switch are the devices alone. The bench finds RF1's two segments in the netlist that signoff supplies (the extracted core, so a change of their length or width in layout is seen), as the resistors from fb and from vo that meet at one midpoint, and the switch as the nfet and pfet whose channel joins vo and that midpoint. Each is simulated by itself at the corner's temperature and models, its ends 20 mV apart about the closed loop's levels. The switch's gates are held at vdda and vss, closed and then open. The open switch's current is as small as its junction leakage, so the mean of the currents at its two ends is used, and a conductance below 1 nS is taken as 1 GΩ.
@@ -46,9 +48,9 @@ RF1a, RF1b and the switch are the devices alone. The bench finds RF1's two segme
 | gin, cmiller, fmiller | S, F, Hz | least-squares fit of the input admittance, fmiller on a grid |
 | cin | F | the input admittance fit plus the node's own capacitance, less the APD |
 | gbuf, fbuf, qbuf | V/V, Hz | gain at 1 MHz and fit of -vout/vo in the open-loop run |
-| vsat | V | vout swing 2 to 5 ns into a 1.5 mA pulse, over gbuf |
-| eclamp | V | vsat/a0, at most half of x's excursion in the same window |
-| gclamp | S | x in the same window, with the current that RF1 and gin do not carry |
+| elim | V | static sweep, the excursion at which vo has made 90 % of its way to its level at +0.3 V |
+| vsat | V | vout swing 2 to 5 ns into a 1.5 mA pulse, over gbuf, as the limit behind elim gives it |
+| gclamp, eclamp, wclamp | S, V, V | static sweep, the current that RF1, gin and the rest term do not carry, fitted on a grid of eclamp and wclamp from rest to +0.3 V |
 | dac_step_mv | mV | vo at code 0 less vo at code 31, over 31 |
 | vx0, vo0, vout0 | V | operating point at code 16 |
 | rout, vlogic | Ω, V | fixed at 10 Ω and 20 mV |
@@ -65,11 +67,14 @@ The bench `model` of signoff/tia.toml runs benches/model.py once at each corner,
 | bw_error_pct, model_bw_mhz, transistor_bw_mhz | compared, -3 dB frequency (signed error of the model) |
 | zt_error_f3_db | compared, at the transistors' -3 dB frequency |
 | model_width_ns, transistor_width_ns | compared, 1.5 mA pulse at half its limited swing |
+| width_error_ns | compared, model_width_ns less transistor_width_ns |
 | walk_ns | the model alone |
-| fitted_step_mv, transistor_step_mv | fitted, so they agree by construction |
+| fitted_step_mv, transistor_step_mv | fitted through dac_step_mv |
 | fitted_swing_mv, transistor_swing_mv | fitted through vsat |
 
-The fitted swing agrees only where the model's amplifier saturates at the transistors' input excursion. In the high range of the current core the clamp's rest conduction holds that excursion near 0.12 V, where the model's amplifier, with its small rest gain, is not yet saturated.
+The fitted step is up to 2.5 % below the transistors', because the clamp's square law, which starts at rest at most corners, takes part of the DAC's current at one end of the code range. The fitted swing is up to 2.6 % below (at ff_cold_rhigh), because x is not flat over the window in which the swing is taken.
+
+The width error is within 0.11 ns in the low range and 0.21 to 0.24 ns in the high range at tt, ss_cold, ss_cold_rlow and ff_hot. At ff_cold_rhigh it is 0.26 ns in the low range and 0.42 ns in the high range, outside the ±0.3 ns of model_pulse_error_high_ns. There the transistors' x overshoots to about 0.25 V above rest as the pulse rises, while the active path's own pole (about 130 MHz) lags. When the pulse ends, the same lag keeps the clamp conducting, and x is back at rest as the input current reaches zero. The static clamp of the model stops at eclamp (30 mV at that corner), so its x returns later, and its output follows.
 
 walk_threshold_mv and model_off_vout_mv are printed once. Walk is taken on the model at a fixed threshold of 1 mV above the resting vout, for pulses of 1 µA to 1.5 mA peak, 5 ns wide at half height with 1 ns edges. It is the spread of the crossing times. The threshold lies below the 1 µA response (about 2.2 mV at the lowest transimpedance) and about five times above the output noise that 67 nA rms at the input gives at tt.
 
