@@ -6,7 +6,7 @@ Large photocurrents are sunk at x by the active path, so the output swing satura
 
 ## Ranges
 
-The range is the parameter high. The bench writes both cards to model_card.spice as frontend (high=0) and frontend_high (high=1). Each card is fitted to its own range's runs. In the runs of the model bench at the five corners on commit 4412080 (`signoff sim signoff/tia.toml model --corner C -j 2`), a0, gin, cin, cmiller, elim, vsat and the rest levels vx0, vo0 and vout0 agree between the ranges within 2 %, and dac_step_mv within 2.3 %. The clamp's fit agrees within 5 % in gclamp and wclamp, and eclamp is the same or one 2.5 mV step of its grid apart. The ranges differ in the upper poles (fp1 5 to 23 % and fp2 11 to 16 % higher in the high range) and in cmid, which carries the closed switch's channel in the low range (11 to 83 % more in the high range at four corners, 1.4 % less at ff_cold_rhigh). cf and cb are one fit shared by both cards.
+The range is the parameter high. The bench writes both cards to model_card.spice as frontend (high=0) and frontend_high (high=1). Each card is fitted to its own range's runs. In the runs of the model bench at the five corners on commit 4412080 (`signoff sim signoff/tia.toml model --corner C -j 2`), a0, gin, cin, cmiller, vsat and the rest levels vx0, vo0 and vout0 agree between the ranges within 2 %, dac_step_mv within 2.3 % and elim within 5.3 %. The clamp's fit agrees within 5 % in gclamp and wclamp, and eclamp is the same or one 2.5 mV step of its grid apart. The ranges differ in the upper poles (fp1 5 to 23 %, fp2 11 to 16 % and qp2 3 to 14 % higher in the high range) and in cmid (11 to 83 % more in the high range at four corners, 1.4 % less at ff_cold_rhigh). cf and cb are one fit shared by both cards.
 
 A rest current of (vo0 - vx0) over the range's DC feedback resistance is sunk at x, so the model rests exactly at vx0 and vo0. It is 0.2 to 0.3 µA in both ranges (0.02 µA at ff_cold_rhigh).
 
