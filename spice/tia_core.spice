@@ -46,10 +46,12 @@ xrange_n vo high_b mid vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.15 nf=22 ad=15.
 xrange_p vo high_buf mid vdda sky130_fd_pr__pfet_01v8_lvt w=220 l=0.35 nf=44 ad=31.9 as=31.9 pd=240 ps=240
 
 * switch drive, from the range select on vdda
-xdrive_n1 high_b high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive_p1 high_b high vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrive_n2 high_buf high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive_p2 high_buf high_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long channels slow the switch's gate edges to a few ns, which cuts the output's excursion on a
+* range change to about a third (scratch runs at tt and ff_cold_rhigh) and costs nothing else
+xdrive_n1 high_b high vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_p1 high_b high vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_n2 high_buf high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_p2 high_buf high_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * active inverter
 * two resistors in parallel (1.23 kohm) and 0.72 pF at ga keep the active path's own pole near

@@ -21,7 +21,7 @@ def test_core_is_clean():
 
 
 def plant(tmp_path, met3_plate):
-    """40,000 um2 of metal on the range input's track, left of the core, on met2 or on met3."""
+    """A large plate on the range input's track, left of the core: on met2, or a met3 comb."""
     library = gdstk.read_gds(str(GDS))
     top = next(cell for cell in library.top_level() if cell.name == "tia_core")
     x, y = next(label.origin for label in top.labels if label.text == "high")
@@ -29,7 +29,10 @@ def plant(tmp_path, met3_plate):
     if met3_plate:
         top.add(gdstk.rectangle((-250.1, y - 0.1), (-249.9, y + 0.1), layer=69, datatype=44))
         top.add(gdstk.rectangle((-250.2, y - 0.2), (-249.8, y + 0.2), layer=70, datatype=20))
-        top.add(gdstk.rectangle((-300, y - 100), (-250, y + 100), layer=70, datatype=20))
+        top.add(gdstk.rectangle((-255, y - 100), (-249.8, y + 100), layer=70, datatype=20))
+        for strip in range(20):
+            low = y - 100 + 10 * strip
+            top.add(gdstk.rectangle((-700, low), (-255, low + 1), layer=70, datatype=20))
     else:
         top.add(gdstk.rectangle((-300, y - 100), (-100, y + 100), layer=69, datatype=20))
     planted = tmp_path / "tia_core.gds"
@@ -38,8 +41,8 @@ def plant(tmp_path, met3_plate):
 
 
 def test_met3_plate_on_range_input_fails(tmp_path):
-    # the plate joins the range input's gates through met3 spines, so at the met3 etch its
-    # sidewall is about 1,500 times their gate area, against the kit's partial ratio of 400
+    # the comb joins the range input's gates (6 um2) through met3 spines, so at the met3 etch its
+    # sidewall is about 2,500 times their gate area, against the kit's partial ratio of 400
     assert GDS.is_file(), "run make layout first"
     run = run_check(plant(tmp_path, met3_plate=True))
     assert run.returncode != 0 and "violations" in run.stdout + run.stderr
