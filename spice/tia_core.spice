@@ -40,8 +40,10 @@ xrf3 v2 vo vss sky130_fd_pr__res_high_po_1p41 l=1.5
 xcf fb mid sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * range switch
-* closed in the low range, about 70 ohm at ss_cold_rlow with mid near 0.78 V
-* its junctions put about 115 fF on mid when open, a zero near 1 GHz in the high range
+* closed in the low range, 65 to 83 ohm with mid at 0.78 V and up to 129 ohm at 0.85 V at ss,
+* -40 C and 1.60 to 1.62 V, 3 to 5% of the low range's rf1
+* open, its junctions and drain and source metal put about 157 fF on mid, 61 fF of it across
+* rf1b, for a zero near 490 to 690 MHz that the high range's bandwidth rests on
 xrange_n vo high_b mid vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.15 nf=22 ad=15.95 as=15.95 pd=120 ps=120
 xrange_p vo high_buf mid vdda sky130_fd_pr__pfet_01v8_lvt w=220 l=0.35 nf=44 ad=31.9 as=31.9 pd=240 ps=240
 

@@ -2,8 +2,8 @@
 
 The script sizes via stacks, spines and tracks from layout/tia_core_currents.csv, but a device's
 own strips are set by its fingers. The test copies the script, the netlist and a table with the
-third stage's nfet at twice its current into a temporary tree and draws it there: the strips of
-xn3 then carry more than met1 and via1 allow, and the script must stop and name them.
+third stage's nfet at 1.4 times its current into a temporary tree and draws it there: the strips of
+xn3 then carry more than met1 allows, and the script must stop and name them.
 """
 
 import csv
@@ -57,10 +57,10 @@ def test_real_table_draws(clean_run):
 
 
 def test_fixed_strip_over_its_limit_fails(tmp_path):
-    # xn3's strips carry 2.49 mA/um of met1 and 0.274 mA a via1 (limits 2.8 and 0.29), so twice
+    # xn3's strips carry 2.55 mA/um of met1 at ff_hot with 100 uA in (limit 2.8), so 1.4 times
     # its current overloads them whatever the script adds above them
     tree = copy_tree(tmp_path)
-    scale_device(tree / "layout" / "tia_core_currents.csv", "xn3", 2.0)
+    scale_device(tree / "layout" / "tia_core_currents.csv", "xn3", 1.4)
     run = draw(tree)
     assert run.returncode != 0
     assert "above the kit's current limit" in run.stdout + run.stderr
