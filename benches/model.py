@@ -26,10 +26,14 @@ FIT_BAND = (1e6, 3e9)
 DEVICE_STEP = 0.02
 STATIC_SPAN = (-0.1, 0.3)
 STATIC_STEP = 0.005
+ACTIVE_SPAN = 0.1
 LIMIT_SHARE = 0.9
 OPEN_RESISTANCE = 1e9
 OUTPUT_RESISTANCE = 10.0
 LOGIC_WIDTH = 0.02
+
+# the clamp's source, driven by the active inverter, by its net name in tia_core
+SOURCE = "xanalog.xcore.va"
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PARAMETER = re.compile(r"^\s*parameter\s+(?:real|integer)\s+([a-z_][a-z0-9_]*)", re.IGNORECASE | re.MULTILINE)
@@ -323,18 +327,25 @@ def clamp_current(excursion, vo, source_current, vx0, vo0, rf1, gin):
     return -source_current - feedback - gin * excursion - (vo0 - vx0) / rf1
 
 
-def clamp_fit(excursion, current):
-    """Corner, width and slope of the clamp's knee that best fit its static current, from rest to the sweep's end.
+def clamp_drive(excursion, active):
+    """The clamp's drive with x held: the excursion, and the fall of its source as the active path gives it at rest."""
+    limited = active["eactive"] * np.tanh(np.asarray(excursion, dtype=float) / active["eactive"])
+    return excursion + active["dclamp"] * np.tanh(limited / active["esource"])
+
+
+def clamp_fit(excursion, current, active):
+    """Corner, width and slope of the clamp's knee against its static drive that best fit its static current, from
+    rest to the sweep's end.
 
     The knee is linear in its slope, so the corner and the width are searched on a grid.
     """
     inside = (excursion >= 0) & (excursion <= STATIC_SPAN[1] + 1e-9)
     if inside.sum() < 8:
         raise BenchError("too few points of the static sweep above rest")
-    excursion, current = excursion[inside], current[inside]
-    corners = np.linspace(0, 0.15, 61)
+    drive, current = clamp_drive(excursion[inside], active), current[inside]
+    corners = np.arange(0, 0.15 + active["dclamp"] + 1e-9, 0.0025)
     widths = np.geomspace(1e-3, 0.3, 121)
-    shapes = knee(excursion[None, None, :], corners[:, None, None], widths[None, :, None])
+    shapes = knee(drive[None, None, :], corners[:, None, None], widths[None, :, None])
     norms = np.sum(shapes * shapes, axis=2)
     slopes = np.sum(shapes * current, axis=2) / np.where(norms > 0, norms, np.inf)
     misfit = np.sum((slopes[:, :, None] * shapes - current) ** 2, axis=2)
@@ -342,6 +353,59 @@ def clamp_fit(excursion, current):
     if not slopes[k, j] > 0:
         raise BenchError("the clamp conducts nothing in the static sweep")
     return dict(gclamp=float(slopes[k, j]), eclamp=float(corners[k]), wclamp=float(widths[j]))
+
+
+def lowpass(time, signal, delays):
+    """signal through first-order lags of each time constant, exact for a signal linear between its samples.
+
+    signal is one trace or a stack of traces along its last axis, and the result gains a first axis of delays.
+    """
+    delays = np.asarray(delays, dtype=float).reshape((-1,) + (1,) * (np.ndim(signal) - 1))
+    result = np.empty((delays.shape[0],) + np.shape(signal))
+    result[:, ..., 0] = signal[..., 0]
+    for k in range(1, len(time)):
+        step = time[k] - time[k - 1]
+        if step <= 0:
+            raise BenchError("the transient's time does not rise")
+        decay = np.exp(-step / delays)
+        ramp = delays / step * (1 - decay)
+        result[:, ..., k] = decay * result[:, ..., k - 1] + signal[..., k] * (1 - ramp) + signal[..., k - 1] * (ramp - decay)
+    return result
+
+
+def active_fit(time, excursion, source, static_excursion, static_source):
+    """The active path as it moves the clamp's source: a drive limited at eactive, a lag of tactive, and a swing of
+    dclamp that limits at esource.
+
+    The source's fall from rest is fitted over the 1.5 mA pulse's run and the static sweep from rest to
+    ACTIVE_SPAN, each carrying half the weight. dclamp is linear, so the rest is searched on a grid.
+    """
+    held = (static_excursion >= 0) & (static_excursion <= ACTIVE_SPAN + 1e-9)
+    during = (time >= LIMIT_START) & (time <= LIMIT_STOP)
+    if held.sum() < 8 or during.sum() < 20:
+        raise BenchError("too few points to fit the active path")
+    target = np.concatenate([source[0] - source[during], source[0] - static_source[held]])
+    weights = np.gradient(time)[during]
+    weight = np.concatenate([weights / weights.sum(), np.full(held.sum(), 1 / held.sum())])
+
+    limits = np.geomspace(0.02, 0.3, 24)
+    delays = np.geomspace(0.3e-9, 8e-9, 40)
+    swings = np.geomspace(0.005, 0.3, 40)[:, None]
+    lags = lowpass(time, limits[:, None] * np.tanh(excursion[None, :] / limits[:, None]), delays)[:, :, during]
+    best = None
+    for j, limit in enumerate(limits):
+        held_drive = limit * np.tanh(static_excursion[held] / limit)
+        for k, delay in enumerate(delays):
+            shape = np.tanh(np.concatenate([lags[k, j], held_drive])[None, :] / swings)
+            swing = np.sum(shape * target * weight, axis=1) / np.sum(shape * shape * weight, axis=1)
+            misfit = np.sum((swing[:, None] * shape - target) ** 2 * weight, axis=1)
+            m = int(np.argmin(misfit))
+            if best is None or misfit[m] < best[0]:
+                best = (float(misfit[m]), dict(tactive=float(delay), eactive=float(limit),
+                                               esource=float(swings[m, 0]), dclamp=float(swing[m])))
+    if not best[1]["dclamp"] > 0:
+        raise BenchError("the clamp's source does not fall as x rises")
+    return best[1]
 
 
 def limit_fit(excursion, vo, share=LIMIT_SHARE):
@@ -523,7 +587,7 @@ vhold hold 0 dc 0
 xanalog x vin vin summing summing vout vo vrep pos3 pos2 pos1 pos0 neg3 neg2 neg1 neg0 negfix high
 + cmp_clk cmp en vdd 0 tia_analog
 
-.save v(x) v(vin) v(vo) v(vout) i(vbreak) i(vhold) v(xanalog.vdda)
+.save v(x) v(vin) v(vo) v(vout) i(vbreak) i(vhold) v(xanalog.vdda) v({SOURCE})
 
 .control
 set num_threads=1
@@ -536,7 +600,7 @@ let static_low = v(x) {STATIC_SPAN[0]:+}
 let static_high = v(x) {STATIC_SPAN[1]:+}
 alter rhold = 1m
 dc vhold $&static_low $&static_high {STATIC_STEP}
-wrdata static_{name}.txt v(x) v(vo) i(vhold)
+wrdata static_{name}.txt v(x) v(vo) i(vhold) v({SOURCE})
 alter rhold = 1e12
 
 ac dec 20 100k 20g
@@ -564,7 +628,7 @@ echo code0_vo = $&v(vo)
 alter vneg dc=0
 
 tran 10p {LIMIT_STOP} 0 25p
-wrdata limit_{name}.txt v(x) v(vo) v(vout)
+wrdata limit_{name}.txt v(x) v(vo) v(vout) v({SOURCE})
 .endc
 .end
 """
@@ -717,8 +781,8 @@ def transistor_runs(folder, header, netlist, vdd, analog=ANALOG):
             closed=read_wrdata(folder / f"closed_{name}.txt", 3, complex_values=True),
             open=read_wrdata(folder / f"open_{name}.txt", 5, complex_values=True),
             gain=read_wrdata(folder / f"gain_{name}.txt", 3, complex_values=True),
-            limit=read_wrdata(folder / f"limit_{name}.txt", 3),
-            static=read_wrdata(folder / f"static_{name}.txt", 3))
+            limit=read_wrdata(folder / f"limit_{name}.txt", 4),
+            static=read_wrdata(folder / f"static_{name}.txt", 4))
 
     try:
         network = feedback_network(pathlib.Path(netlist).read_text())
@@ -762,20 +826,21 @@ def range_card(run, devices, name, cf=None, cb=0.0):
     op = run["op"]
     card = small_signal_card(run, devices, name, cf=cf, cb=cb)
 
-    time, (x_limited, _, out) = run["limit"]
+    time, (x_limited, _, out, source) = run["limit"]
     swing = limited_level(time, out, LIMIT_START) - op["op_vout"]
     excursion_limited = limited_level(time, x_limited, LIMIT_START) - op["op_x"]
     if swing <= 0:
         raise BenchError(f"the output swing at {LIMIT_PEAK:g} A in the {name} range is {swing:.3f} V")
-    sweep, (x, vo, source_current) = run["static"]
+    sweep, (x, vo, source_current, static_source) = run["static"]
     excursion = x - op["op_x"]
     elim = limit_fit(excursion, vo)
     vsat = output_limit(swing / card["gbuf"], card["a0"] * math.tanh(excursion_limited / elim), elim)
+    active = active_fit(time, x_limited - op["op_x"], source, excursion, static_source)
     clamp = clamp_fit(excursion, clamp_current(excursion, vo, source_current, op["op_x"], op["op_vo"],
-                                               feedback_resistance(devices, name), card["gin"]))
+                                               feedback_resistance(devices, name), card["gin"]), active)
 
     card.update(
-        elim=elim, vsat=vsat, **clamp,
+        elim=elim, vsat=vsat, **clamp, **active,
         dac_step_mv=1000 * (op["code0_vo"] - op["code31_vo"]) / 31,
         vx0=op["op_x"], vo0=op["op_vo"], vout0=op["op_vout"],
         rout=OUTPUT_RESISTANCE, vlogic=LOGIC_WIDTH)
@@ -911,7 +976,7 @@ def range_figures(name, run, card, model_op, frequency, model_out, time, outputs
 
     rest = model_op[f"model_op_vout{suffix}"]
     crossings = [crossing_time(time, voltage, rest + THRESHOLD, PULSE_START) - PULSE_START for voltage in outputs]
-    limit_time, (_, _, limit_out) = run["limit"]
+    limit_time, (_, _, limit_out, _) = run["limit"]
     model_width = 1e9 * pulse_width(time, outputs[-1], rest, PULSE_START)
     transistor_width = 1e9 * pulse_width(limit_time, limit_out, op["op_vout"], LIMIT_START)
 

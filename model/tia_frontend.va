@@ -6,7 +6,7 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
     output vo, vout;
     input en, trim4, trim3, trim2, trim1, trim0, vdd, vss;
     electrical x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss;
-    electrical p1, doublet, p2, p3, mid, miller, buffer, slope;
+    electrical p1, doublet, p2, p3, mid, miller, active, buffer, slope;
 
     parameter integer high = 0 from [0:1];          // range: 0 low, 1 high
     parameter real a0 = 15.1 from (1:inf);          // open loop: -vo/vin at 1 MHz
@@ -31,9 +31,13 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
     parameter real qbuf = 0.9 from (0:inf);         // open loop: its quality factor
     parameter real elim = 0.07 from (0:inf);        // limit: static vo with x held, the amplifier's own limit
     parameter real vsat = 0.52 from (0:inf);        // limit: vout swing at 1.5 mA over gbuf, behind elim
-    parameter real gclamp = 9.5e-3 from [0:inf);    // limit: static clamp current with x held, slope
-    parameter real eclamp = 0 from [0:inf);         // limit: the same, corner of the knee
+    parameter real gclamp = 9.5e-3 from [0:inf);    // limit: static clamp current against its drive, slope
+    parameter real eclamp = 0.15 from [0:inf);      // limit: the same, corner of the knee
     parameter real wclamp = 0.15 from (0:inf);      // limit: the same, width of the knee
+    parameter real tactive = 3.6e-9 from (0:inf);   // active path: lag of the clamp's source, pulse and static
+    parameter real eactive = 0.08 from (0:inf);     // active path: limit of its drive
+    parameter real esource = 0.045 from (0:inf);    // active path: limit of the source's fall
+    parameter real dclamp = 0.25 from [0:inf);      // active path: the source's fall
     parameter real dac_step_mv = 6.2;               // op: vo at codes 0 and 31
     parameter real vx0 = 0.82;                      // op: code 16
     parameter real vo0 = 0.82;                      // op: code 16
@@ -41,7 +45,7 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
     parameter real rout = 10 from (0:inf);          // small beside the buffer pole
     parameter real vlogic = 0.02 from (0:inf);      // width of the logic thresholds
 
-    real on, code, e, eknee, iclamp, rswitch, rf1, rdc;
+    real on, code, e, eknee, drive, iclamp, rswitch, rf1, rdc;
 
     analog function real level;
         input v, supply, width;
@@ -87,13 +91,19 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
         // it also sinks what the amplifier's rest levels drive through rf1, so the model rests at vx0 and vo0
         I(x, vss) <+ on * (gin * e + (vo0 - vx0) / rf1);
 
-        // active path, square from its corner over wclamp, then linear
-        if (e < eclamp)
+        // active path, the clamp's drive is x against its source
+        // the source falls behind the inverter's own pole and stays down while that lag unwinds, so x
+        // overshoots as a large pulse rises and is pulled back to rest as it ends
+        I(active) <+ V(active) - eactive * tanh(e / eactive) + ddt(V(active)) * tactive;
+        drive = e + dclamp * tanh(V(active) / esource);
+
+        // clamp, square from its corner over wclamp, then linear
+        if (drive < eclamp)
             iclamp = 0;
-        else if (e < eclamp + wclamp)
-            iclamp = gclamp * (e - eclamp) * (e - eclamp) / (2 * wclamp);
+        else if (drive < eclamp + wclamp)
+            iclamp = gclamp * (drive - eclamp) * (drive - eclamp) / (2 * wclamp);
         else
-            iclamp = gclamp * (e - eclamp - wclamp / 2);
+            iclamp = gclamp * (drive - eclamp - wclamp / 2);
         I(x, vss) <+ on * iclamp;
 
         // trim dac, offset binary into the summing node

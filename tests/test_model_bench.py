@@ -16,8 +16,8 @@ spec.loader.exec_module(bench)
 FREQUENCY = np.logspace(5, math.log10(20e9), 300)
 CARD = dict(high=0, a0=14.9, fp1=1.3e9, fdz=200e6, fdp=170e6, fp2=3.3e9, qp2=1.3, rf1a=2900.0, rf1b=3000.0,
             ron=70.0, roff=1e9, cmid=330e-15, cf=34e-15, cb=60e-15, gin=34e-6, cin=590e-15, cmiller=820e-15, fmiller=100e6,
-            gbuf=1.035, fbuf=2.6e9, qbuf=0.93, elim=0.06, vsat=0.6, gclamp=9.5e-3, eclamp=0.02, wclamp=0.12,
-            dac_step_mv=6.2,
+            gbuf=1.035, fbuf=2.6e9, qbuf=0.93, elim=0.06, vsat=0.6, gclamp=9.5e-3, eclamp=0.2, wclamp=0.12,
+            tactive=3e-9, eactive=0.09, esource=0.04, dclamp=0.22, dac_step_mv=6.2,
             vx0=0.82, vo0=0.82, vout0=0.84, rout=10.0, vlogic=0.02)
 CARD_HIGH = dict(CARD, high=1, a0=14.6, gin=1.7e-3, cmiller=-330e-15, fmiller=160e6, cmid=115e-15, dac_step_mv=1.8, vo0=1.18,
                  vout0=0.47)
@@ -48,6 +48,15 @@ def open_loop(p):
 
 # small enough that the drive is not yet fully limited, as at ff_cold_rhigh
 LIMITED_EXCURSION = 0.06
+SOURCE_REST = 0.44
+
+
+def source_fall(excursion, p, time=None):
+    """The clamp's source below its rest, held (no time) or along a transient, as the model's active path gives it."""
+    drive = p["eactive"] * np.tanh(excursion / p["eactive"])
+    if time is not None:
+        drive = bench.lowpass(time, drive, [p["tactive"]])[0]
+    return p["dclamp"] * np.tanh(drive / p["esource"])
 
 
 def static_sweep(p, name):
@@ -56,9 +65,9 @@ def static_sweep(p, name):
     swing = p["vsat"]
     vo = p["vo0"] - swing * np.tanh(p["a0"] * p["elim"] * np.tanh(excursion / p["elim"]) / swing)
     rf1 = bench.feedback_resistance(p, name)
-    clamp = p["gclamp"] * bench.knee(excursion, p["eclamp"], p["wclamp"])
+    clamp = p["gclamp"] * bench.knee(bench.clamp_drive(excursion, p), p["eclamp"], p["wclamp"])
     into_x = (p["vx0"] + excursion - vo) / rf1 + p["gin"] * excursion + (p["vo0"] - p["vx0"]) / rf1 + clamp
-    return p["vx0"] + excursion, (p["vx0"] + excursion, vo, -into_x)
+    return p["vx0"] + excursion, (p["vx0"] + excursion, vo, -into_x, SOURCE_REST - source_fall(excursion, p))
 
 
 def synthetic_run(p, swing=0.58):
@@ -67,11 +76,12 @@ def synthetic_run(p, swing=0.58):
     time = np.linspace(0, 16e-9, 1601)
     on = (time > bench.LIMIT_START + 1e-9) & (time < bench.LIMIT_START + 6e-9)
     x = p["vx0"] + LIMITED_EXCURSION * on
+    source = SOURCE_REST - source_fall(x - p["vx0"], p, time)
     step = p["dac_step_mv"] * 1e-3
     op = dict(op_x=p["vx0"], op_vo=p["vo0"], op_vout=p["vout0"], code0_vo=p["vo0"] + 16 * step,
               code31_vo=p["vo0"] - 15 * step)
     return dict(op=op, open=(FREQUENCY, open_loop(p)), gain=(FREQUENCY, (np.ones_like(gain), -gain, gain)),
-                limit=(time, (x, x, p["vout0"] + swing * on)), static=static_sweep(p, bench.RANGES[p["high"]]))
+                limit=(time, (x, x, p["vout0"] + swing * on, source)), static=static_sweep(p, bench.RANGES[p["high"]]))
 
 
 # fits
@@ -168,11 +178,13 @@ def test_card_from_a_known_front_end(p):
     drive = card["a0"] * card["elim"] * math.tanh(LIMITED_EXCURSION / card["elim"])
     assert math.tanh(LIMITED_EXCURSION / card["elim"]) < 0.9
     assert card["vsat"] * math.tanh(drive / card["vsat"]) == pytest.approx(0.58 / p["gbuf"], abs=0, rel=1e-6)
-    excursion, (_, vo, _) = static_sweep(p, name)
+    excursion, (_, vo, _, _) = static_sweep(p, name)
     assert card["elim"] == pytest.approx(bench.limit_fit(excursion - p["vx0"], vo), abs=0, rel=1e-9)
     assert card["gclamp"] == pytest.approx(p["gclamp"], abs=0, rel=0.03)
     assert card["eclamp"] == pytest.approx(p["eclamp"], abs=0.003)
     assert card["wclamp"] == pytest.approx(p["wclamp"], abs=0, rel=0.06)
+    for key in ("tactive", "eactive", "esource", "dclamp"):
+        assert card[key] == pytest.approx(p[key], abs=0, rel=0.1), key
     assert card["dac_step_mv"] == pytest.approx(p["dac_step_mv"], abs=0, rel=1e-3)
     closed = bench.closed_loop(FREQUENCY, p)
     assert bench.db(bench.closed_loop(FREQUENCY, card)) == pytest.approx(bench.db(closed), abs=0.05)
@@ -239,7 +251,7 @@ def test_stand_in_front_end(tmp_path):
     # the stand-in's clamp is the 34 uS that gin takes, so its static sweep leaves the clamp nothing
     for name in bench.RANGES:
         op = runs[name]["op"]
-        _, (x, vo, source_current) = runs[name]["static"]
+        _, (x, vo, source_current, _) = runs[name]["static"]
         excursion = x - op["op_x"]
         assert excursion[0] == pytest.approx(-0.1, abs=1e-5) and excursion[-1] == pytest.approx(0.3, abs=1e-5)
         assert vo[0] - vo[-1] == pytest.approx(0.4 * STAND_IN["a0"], abs=0, rel=0.01)
@@ -340,10 +352,23 @@ def test_clamp_current_takes_out_rf1_gin_and_the_rest_term():
     assert bench.clamp_current(0.1, 0.3, into_x, 0.8, 0.82, 5000.0, 50e-6) < 0
 
 
-@pytest.mark.parametrize("corner, width", [(0.0, 0.15), (0.04, 0.02)])
-def test_clamp_fit_recovers_its_knee(corner, width):
+ACTIVE = dict(tactive=3e-9, eactive=0.09, esource=0.04, dclamp=0.22)
+STILL = dict(ACTIVE, dclamp=0.0)
+
+
+def test_clamp_drive_adds_the_source_fall():
+    assert bench.clamp_drive(0.0, ACTIVE) == 0
+    assert bench.clamp_drive(0.3, ACTIVE) == pytest.approx(0.3 + 0.22 * math.tanh(0.09 * math.tanh(0.3 / 0.09) / 0.04))
+    assert bench.clamp_drive(-0.3, ACTIVE) < -0.3
+    assert bench.clamp_drive(0.1, STILL) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("corner, width, active", [(0.0, 0.15, STILL), (0.04, 0.02, STILL), (0.2, 0.1, ACTIVE),
+                                                   (0.25, 0.02, ACTIVE)])
+def test_clamp_fit_recovers_its_knee(corner, width, active):
     excursion = np.arange(-0.1, 0.3001, 0.005)
-    found = bench.clamp_fit(excursion, 9e-3 * bench.knee(excursion, corner, width))
+    current = 9e-3 * bench.knee(bench.clamp_drive(excursion, active), corner, width)
+    found = bench.clamp_fit(excursion, current, active)
     assert found["gclamp"] == pytest.approx(9e-3, abs=0, rel=0.02)
     assert found["eclamp"] == pytest.approx(corner, abs=0.003)
     assert found["wclamp"] == pytest.approx(width, abs=0, rel=0.06)
@@ -352,9 +377,58 @@ def test_clamp_fit_recovers_its_knee(corner, width):
 def test_clamp_fit_fails_without_current_or_points():
     excursion = np.arange(-0.1, 0.3001, 0.005)
     with pytest.raises(bench.BenchError):
-        bench.clamp_fit(excursion, np.zeros_like(excursion))
+        bench.clamp_fit(excursion, np.zeros_like(excursion), ACTIVE)
     with pytest.raises(bench.BenchError):
-        bench.clamp_fit(excursion[:22], np.ones(22))
+        bench.clamp_fit(excursion[:22], np.ones(22), ACTIVE)
+
+
+# the active path
+
+def test_lowpass_of_a_step_and_a_ramp():
+    time = np.concatenate([[0.0], np.linspace(1e-12, 10e-9, 333)])
+    step = np.concatenate([[0.0], np.ones(333)])
+    found = bench.lowpass(time, step, [1e-9, 2e-9])
+    # the first interval ramps up over 1 ps, so the step lands that much later
+    assert found[0][-1] == pytest.approx(1 - math.exp(-(10e-9 - 0.5e-12) / 1e-9), abs=1e-6)
+    assert found[1][150] == pytest.approx(1 - math.exp(-(time[150] - 0.5e-12) / 2e-9), abs=1e-6)
+    ramp = bench.lowpass(time, time / 1e-9, [1e-9])[0]
+    assert ramp[-1] == pytest.approx(10 - 1 + math.exp(-10), abs=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.lowpass(time[::-1], step, [1e-9])
+
+
+def active_runs(p):
+    time = np.linspace(0, bench.LIMIT_STOP, 1301)
+    excursion = np.interp(time, [0, bench.LIMIT_START, bench.LIMIT_START + 0.5e-9, bench.LIMIT_START + 5e-9,
+                                 bench.LIMIT_START + 6e-9, 1], [0, 0, 0.25, 0.08, -0.03, 0])
+    held = np.arange(-0.1, 0.3001, 0.005)
+    return (time, excursion, SOURCE_REST - source_fall(excursion, p, time), held,
+            SOURCE_REST - source_fall(held, p))
+
+
+@pytest.mark.parametrize("p", [ACTIVE, dict(tactive=1.2e-9, eactive=0.05, esource=0.1, dclamp=0.12)],
+                         ids=["slow", "fast"])
+def test_active_fit_recovers_the_lag_and_the_limits(p):
+    found = bench.active_fit(*active_runs(p))
+    assert found["tactive"] == pytest.approx(p["tactive"], abs=0, rel=0.05)
+    assert found["eactive"] == pytest.approx(p["eactive"], abs=0, rel=0.07)
+    assert found["esource"] == pytest.approx(p["esource"], abs=0, rel=0.06)
+    assert found["dclamp"] == pytest.approx(p["dclamp"], abs=0, rel=0.1)
+
+
+def test_active_fit_tells_a_lag_from_twice_it():
+    slow = bench.active_fit(*active_runs(dict(ACTIVE, tactive=6e-9)))
+    assert slow["tactive"] == pytest.approx(6e-9, abs=0, rel=0.05)
+
+
+def test_active_fit_fails_on_a_rising_source_or_too_few_points():
+    time, excursion, source, held, held_source = active_runs(ACTIVE)
+    with pytest.raises(bench.BenchError):
+        bench.active_fit(time, excursion, 2 * SOURCE_REST - source, held, 2 * SOURCE_REST - held_source)
+    with pytest.raises(bench.BenchError):
+        bench.active_fit(time, excursion, source, held[:20], held_source[:20])
+    with pytest.raises(bench.BenchError):
+        bench.active_fit(time[:15], excursion[:15], source[:15], held, held_source)
 
 
 def test_limit_fit_of_a_single_tanh():
