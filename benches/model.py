@@ -26,13 +26,13 @@ FIT_BAND = (1e6, 3e9)
 DEVICE_STEP = 0.02
 STATIC_SPAN = (-0.1, 0.3)
 STATIC_STEP = 0.005
-ACTIVE_SPAN = 0.1
 LIMIT_SHARE = 0.9
 OPEN_RESISTANCE = 1e9
 OUTPUT_RESISTANCE = 10.0
 LOGIC_WIDTH = 0.02
 
-# the clamp's source, driven by the active inverter, by its net name in tia_core
+# the active inverter's gate and output, which is the clamp's source, by their net names in tia_core
+GATE = "xanalog.xcore.ga"
 SOURCE = "xanalog.xcore.va"
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -373,39 +373,50 @@ def lowpass(time, signal, delays):
     return result
 
 
-def active_fit(time, excursion, source, static_excursion, static_source):
-    """The active path as it moves the clamp's source: a drive limited at eactive, a lag of tactive, and a swing of
-    dclamp that limits at esource.
+def active_fit(time, excursion, gate, static_excursion, static_gate, static_source, static_current):
+    """The active path: a drive limited at eactive behind a lag of tactive, and the clamp's source falling by up to
+    dclamp with that drive, limited at esource.
 
-    The source's fall from rest is fitted over the 1.5 mA pulse's run and the static sweep from rest to
-    ACTIVE_SPAN, each carrying half the weight. dclamp is linear, so the rest is searched on a grid.
+    The lag and the drive's limit are fitted to the inverter's gate, over the 1.5 mA pulse's run and
+    the static sweep from rest to its end, each carrying half the weight. The gate's scale is linear,
+    so the rest is searched on a grid. The source is fitted to the static sweep, where the clamp's
+    current through the driver raises it by a resistance that is fitted beside dclamp and then
+    dropped, because the clamp's knee takes it in.
     """
-    held = (static_excursion >= 0) & (static_excursion <= ACTIVE_SPAN + 1e-9)
+    held = (static_excursion >= 0) & (static_excursion <= STATIC_SPAN[1] + 1e-9)
     during = (time >= LIMIT_START) & (time <= LIMIT_STOP)
     if held.sum() < 8 or during.sum() < 20:
         raise BenchError("too few points to fit the active path")
-    target = np.concatenate([source[0] - source[during], source[0] - static_source[held]])
-    weights = np.gradient(time)[during]
-    weight = np.concatenate([weights / weights.sum(), np.full(held.sum(), 1 / held.sum())])
+    rest = int(np.argmin(abs(static_excursion)))
 
-    limits = np.geomspace(0.02, 0.3, 24)
-    delays = np.geomspace(0.3e-9, 8e-9, 40)
-    swings = np.geomspace(0.005, 0.3, 40)[:, None]
+    # gate
+    target = np.concatenate([gate[during] - gate[0], static_gate[held] - static_gate[rest]])
+    steps = np.gradient(time)[during]
+    weight = np.concatenate([steps / steps.sum(), np.full(held.sum(), 1 / held.sum())])
+    limits = np.geomspace(0.01, 0.3, 30)
+    delays = np.geomspace(0.3e-9, 10e-9, 45)
     lags = lowpass(time, limits[:, None] * np.tanh(excursion[None, :] / limits[:, None]), delays)[:, :, during]
+    held_drive = limits[:, None] * np.tanh(static_excursion[held][None, :] / limits[:, None])
+    shapes = np.concatenate([lags, np.broadcast_to(held_drive, (len(delays),) + held_drive.shape)], axis=2)
+    scales = np.sum(shapes * target * weight, axis=2) / np.sum(shapes * shapes * weight, axis=2)
+    misfit = np.sum((scales[:, :, None] * shapes - target) ** 2 * weight, axis=2)
+    k, j = np.unravel_index(int(np.argmin(misfit)), misfit.shape)
+    if not scales[k, j] > 0:
+        raise BenchError("the active inverter's gate does not rise with x")
+
+    # source
+    fall = static_source[rest] - static_source[held]
+    drive = limits[j] * np.tanh(static_excursion[held] / limits[j])
     best = None
-    for j, limit in enumerate(limits):
-        held_drive = limit * np.tanh(static_excursion[held] / limit)
-        for k, delay in enumerate(delays):
-            shape = np.tanh(np.concatenate([lags[k, j], held_drive])[None, :] / swings)
-            swing = np.sum(shape * target * weight, axis=1) / np.sum(shape * shape * weight, axis=1)
-            misfit = np.sum((swing[:, None] * shape - target) ** 2 * weight, axis=1)
-            m = int(np.argmin(misfit))
-            if best is None or misfit[m] < best[0]:
-                best = (float(misfit[m]), dict(tactive=float(delay), eactive=float(limit),
-                                               esource=float(swings[m, 0]), dclamp=float(swing[m])))
-    if not best[1]["dclamp"] > 0:
+    for limit in np.geomspace(0.003, 0.3, 60):
+        columns = np.stack([np.tanh(drive / limit), -static_current[held]], axis=1)
+        solution = np.linalg.lstsq(columns, fall, rcond=None)[0]
+        error = columns @ solution - fall
+        if best is None or error @ error < best[0]:
+            best = (float(error @ error), float(limit), float(solution[0]))
+    if not best[2] > 0:
         raise BenchError("the clamp's source does not fall as x rises")
-    return best[1]
+    return dict(tactive=float(delays[k]), eactive=float(limits[j]), esource=best[1], dclamp=best[2])
 
 
 def limit_fit(excursion, vo, share=LIMIT_SHARE):
@@ -587,7 +598,7 @@ vhold hold 0 dc 0
 xanalog x vin vin summing summing vout vo vrep pos3 pos2 pos1 pos0 neg3 neg2 neg1 neg0 negfix high
 + cmp_clk cmp en vdd 0 tia_analog
 
-.save v(x) v(vin) v(vo) v(vout) i(vbreak) i(vhold) v(xanalog.vdda) v({SOURCE})
+.save v(x) v(vin) v(vo) v(vout) i(vbreak) i(vhold) v(xanalog.vdda) v({GATE}) v({SOURCE})
 
 .control
 set num_threads=1
@@ -600,7 +611,7 @@ let static_low = v(x) {STATIC_SPAN[0]:+}
 let static_high = v(x) {STATIC_SPAN[1]:+}
 alter rhold = 1m
 dc vhold $&static_low $&static_high {STATIC_STEP}
-wrdata static_{name}.txt v(x) v(vo) i(vhold) v({SOURCE})
+wrdata static_{name}.txt v(x) v(vo) i(vhold) v({GATE}) v({SOURCE})
 alter rhold = 1e12
 
 ac dec 20 100k 20g
@@ -628,7 +639,7 @@ echo code0_vo = $&v(vo)
 alter vneg dc=0
 
 tran 10p {LIMIT_STOP} 0 25p
-wrdata limit_{name}.txt v(x) v(vo) v(vout) v({SOURCE})
+wrdata limit_{name}.txt v(x) v(vo) v(vout) v({GATE})
 .endc
 .end
 """
@@ -782,7 +793,7 @@ def transistor_runs(folder, header, netlist, vdd, analog=ANALOG):
             open=read_wrdata(folder / f"open_{name}.txt", 5, complex_values=True),
             gain=read_wrdata(folder / f"gain_{name}.txt", 3, complex_values=True),
             limit=read_wrdata(folder / f"limit_{name}.txt", 4),
-            static=read_wrdata(folder / f"static_{name}.txt", 4))
+            static=read_wrdata(folder / f"static_{name}.txt", 5))
 
     try:
         network = feedback_network(pathlib.Path(netlist).read_text())
@@ -826,18 +837,19 @@ def range_card(run, devices, name, cf=None, cb=0.0):
     op = run["op"]
     card = small_signal_card(run, devices, name, cf=cf, cb=cb)
 
-    time, (x_limited, _, out, source) = run["limit"]
+    time, (x_limited, _, out, gate) = run["limit"]
     swing = limited_level(time, out, LIMIT_START) - op["op_vout"]
     excursion_limited = limited_level(time, x_limited, LIMIT_START) - op["op_x"]
     if swing <= 0:
         raise BenchError(f"the output swing at {LIMIT_PEAK:g} A in the {name} range is {swing:.3f} V")
-    sweep, (x, vo, source_current, static_source) = run["static"]
+    sweep, (x, vo, source_current, static_gate, static_source) = run["static"]
     excursion = x - op["op_x"]
     elim = limit_fit(excursion, vo)
     vsat = output_limit(swing / card["gbuf"], card["a0"] * math.tanh(excursion_limited / elim), elim)
-    active = active_fit(time, x_limited - op["op_x"], source, excursion, static_source)
-    clamp = clamp_fit(excursion, clamp_current(excursion, vo, source_current, op["op_x"], op["op_vo"],
-                                               feedback_resistance(devices, name), card["gin"]), active)
+    current = clamp_current(excursion, vo, source_current, op["op_x"], op["op_vo"], feedback_resistance(devices, name),
+                            card["gin"])
+    active = active_fit(time, x_limited - op["op_x"], gate, excursion, static_gate, static_source, current)
+    clamp = clamp_fit(excursion, current, active)
 
     card.update(
         elim=elim, vsat=vsat, **clamp, **active,

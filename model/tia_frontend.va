@@ -34,10 +34,10 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
     parameter real gclamp = 9.5e-3 from [0:inf);    // limit: static clamp current against its drive, slope
     parameter real eclamp = 0.15 from [0:inf);      // limit: the same, corner of the knee
     parameter real wclamp = 0.15 from (0:inf);      // limit: the same, width of the knee
-    parameter real tactive = 3.6e-9 from (0:inf);   // active path: lag of the clamp's source, pulse and static
-    parameter real eactive = 0.08 from (0:inf);     // active path: limit of its drive
-    parameter real esource = 0.045 from (0:inf);    // active path: limit of the source's fall
-    parameter real dclamp = 0.25 from [0:inf);      // active path: the source's fall
+    parameter real tactive = 2.5e-9 from (0:inf);   // active path: its gate in the pulse and static sweep, lag
+    parameter real eactive = 0.06 from (0:inf);     // active path: the same, limit of its drive
+    parameter real esource = 0.05 from (0:inf);     // active path: static sweep, limit of the clamp's source
+    parameter real dclamp = 0.25 from [0:inf);      // active path: the same, the source's fall
     parameter real dac_step_mv = 6.2;               // op: vo at codes 0 and 31
     parameter real vx0 = 0.82;                      // op: code 16
     parameter real vo0 = 0.82;                      // op: code 16
@@ -92,7 +92,7 @@ module tia_frontend(x, vo, vout, en, trim4, trim3, trim2, trim1, trim0, vdd, vss
         I(x, vss) <+ on * (gin * e + (vo0 - vx0) / rf1);
 
         // active path, the clamp's drive is x against its source
-        // the source falls behind the inverter's own pole and stays down while that lag unwinds, so x
+        // the source falls behind the inverter's gate and stays down while that lag unwinds, so x
         // overshoots as a large pulse rises and is pulled back to rest as it ends
         I(active) <+ V(active) - eactive * tanh(e / eactive) + ddt(V(active)) * tactive;
         drive = e + dclamp * tanh(V(active) / esource);

@@ -48,15 +48,19 @@ def open_loop(p):
 
 # small enough that the drive is not yet fully limited, as at ff_cold_rhigh
 LIMITED_EXCURSION = 0.06
-SOURCE_REST = 0.44
+# the active inverter's gate and the clamp's source at rest, the gate's gain and the driver's resistance
+GATE_REST, SOURCE_REST, GATE_SCALE, DRIVER = 0.88, 0.44, 4.0, 30.0
 
 
-def source_fall(excursion, p, time=None):
-    """The clamp's source below its rest, held (no time) or along a transient, as the model's active path gives it."""
+def active_drive(excursion, p, time=None):
+    """The active path's drive, held (no time) or along a transient."""
     drive = p["eactive"] * np.tanh(excursion / p["eactive"])
-    if time is not None:
-        drive = bench.lowpass(time, drive, [p["tactive"]])[0]
-    return p["dclamp"] * np.tanh(drive / p["esource"])
+    return drive if time is None else bench.lowpass(time, drive, [p["tactive"]])[0]
+
+
+def held_source(excursion, p, current):
+    """The clamp's source with x held: its fall with the drive, less what the clamp's current raises it by."""
+    return SOURCE_REST - p["dclamp"] * np.tanh(active_drive(excursion, p) / p["esource"]) + DRIVER * current
 
 
 def static_sweep(p, name):
@@ -67,7 +71,8 @@ def static_sweep(p, name):
     rf1 = bench.feedback_resistance(p, name)
     clamp = p["gclamp"] * bench.knee(bench.clamp_drive(excursion, p), p["eclamp"], p["wclamp"])
     into_x = (p["vx0"] + excursion - vo) / rf1 + p["gin"] * excursion + (p["vo0"] - p["vx0"]) / rf1 + clamp
-    return p["vx0"] + excursion, (p["vx0"] + excursion, vo, -into_x, SOURCE_REST - source_fall(excursion, p))
+    gate = GATE_REST + GATE_SCALE * active_drive(excursion, p)
+    return p["vx0"] + excursion, (p["vx0"] + excursion, vo, -into_x, gate, held_source(excursion, p, clamp))
 
 
 def synthetic_run(p, swing=0.58):
@@ -76,12 +81,12 @@ def synthetic_run(p, swing=0.58):
     time = np.linspace(0, 16e-9, 1601)
     on = (time > bench.LIMIT_START + 1e-9) & (time < bench.LIMIT_START + 6e-9)
     x = p["vx0"] + LIMITED_EXCURSION * on
-    source = SOURCE_REST - source_fall(x - p["vx0"], p, time)
+    gate = GATE_REST + GATE_SCALE * active_drive(x - p["vx0"], p, time)
     step = p["dac_step_mv"] * 1e-3
     op = dict(op_x=p["vx0"], op_vo=p["vo0"], op_vout=p["vout0"], code0_vo=p["vo0"] + 16 * step,
               code31_vo=p["vo0"] - 15 * step)
     return dict(op=op, open=(FREQUENCY, open_loop(p)), gain=(FREQUENCY, (np.ones_like(gain), -gain, gain)),
-                limit=(time, (x, x, p["vout0"] + swing * on, source)), static=static_sweep(p, bench.RANGES[p["high"]]))
+                limit=(time, (x, x, p["vout0"] + swing * on, gate)), static=static_sweep(p, bench.RANGES[p["high"]]))
 
 
 # fits
@@ -178,7 +183,7 @@ def test_card_from_a_known_front_end(p):
     drive = card["a0"] * card["elim"] * math.tanh(LIMITED_EXCURSION / card["elim"])
     assert math.tanh(LIMITED_EXCURSION / card["elim"]) < 0.9
     assert card["vsat"] * math.tanh(drive / card["vsat"]) == pytest.approx(0.58 / p["gbuf"], abs=0, rel=1e-6)
-    excursion, (_, vo, _, _) = static_sweep(p, name)
+    excursion, (_, vo, _, _, _) = static_sweep(p, name)
     assert card["elim"] == pytest.approx(bench.limit_fit(excursion - p["vx0"], vo), abs=0, rel=1e-9)
     assert card["gclamp"] == pytest.approx(p["gclamp"], abs=0, rel=0.03)
     assert card["eclamp"] == pytest.approx(p["eclamp"], abs=0.003)
@@ -251,7 +256,7 @@ def test_stand_in_front_end(tmp_path):
     # the stand-in's clamp is the 34 uS that gin takes, so its static sweep leaves the clamp nothing
     for name in bench.RANGES:
         op = runs[name]["op"]
-        _, (x, vo, source_current, _) = runs[name]["static"]
+        _, (x, vo, source_current, _, _) = runs[name]["static"]
         excursion = x - op["op_x"]
         assert excursion[0] == pytest.approx(-0.1, abs=1e-5) and excursion[-1] == pytest.approx(0.3, abs=1e-5)
         assert vo[0] - vo[-1] == pytest.approx(0.4 * STAND_IN["a0"], abs=0, rel=0.01)
@@ -398,22 +403,24 @@ def test_lowpass_of_a_step_and_a_ramp():
 
 
 def active_runs(p):
+    """The pulse's excursion and the gate along it, then the static sweep's excursion, gate, source and clamp current."""
     time = np.linspace(0, bench.LIMIT_STOP, 1301)
     excursion = np.interp(time, [0, bench.LIMIT_START, bench.LIMIT_START + 0.5e-9, bench.LIMIT_START + 5e-9,
                                  bench.LIMIT_START + 6e-9, 1], [0, 0, 0.25, 0.08, -0.03, 0])
     held = np.arange(-0.1, 0.3001, 0.005)
-    return (time, excursion, SOURCE_REST - source_fall(excursion, p, time), held,
-            SOURCE_REST - source_fall(held, p))
+    current = 0.02 * np.maximum(held - 0.03, 0)
+    return (time, excursion, GATE_REST + GATE_SCALE * active_drive(excursion, p, time), held,
+            GATE_REST + GATE_SCALE * active_drive(held, p), held_source(held, p, current), current)
 
 
-@pytest.mark.parametrize("p", [ACTIVE, dict(tactive=1.2e-9, eactive=0.05, esource=0.1, dclamp=0.12)],
+@pytest.mark.parametrize("p", [ACTIVE, dict(tactive=1.2e-9, eactive=0.05, esource=0.03, dclamp=0.12)],
                          ids=["slow", "fast"])
 def test_active_fit_recovers_the_lag_and_the_limits(p):
     found = bench.active_fit(*active_runs(p))
     assert found["tactive"] == pytest.approx(p["tactive"], abs=0, rel=0.05)
     assert found["eactive"] == pytest.approx(p["eactive"], abs=0, rel=0.07)
-    assert found["esource"] == pytest.approx(p["esource"], abs=0, rel=0.06)
-    assert found["dclamp"] == pytest.approx(p["dclamp"], abs=0, rel=0.1)
+    assert found["esource"] == pytest.approx(p["esource"], abs=0, rel=0.05)
+    assert found["dclamp"] == pytest.approx(p["dclamp"], abs=0, rel=0.05)
 
 
 def test_active_fit_tells_a_lag_from_twice_it():
@@ -421,14 +428,23 @@ def test_active_fit_tells_a_lag_from_twice_it():
     assert slow["tactive"] == pytest.approx(6e-9, abs=0, rel=0.05)
 
 
-def test_active_fit_fails_on_a_rising_source_or_too_few_points():
-    time, excursion, source, held, held_source = active_runs(ACTIVE)
+def test_active_fit_takes_out_the_driver():
+    time, excursion, gate, held, held_gate, source, current = active_runs(ACTIVE)
+    found = bench.active_fit(time, excursion, gate, held, held_gate, source + 40 * current, current)
+    assert found["dclamp"] == pytest.approx(ACTIVE["dclamp"], abs=0, rel=0.05)
+    assert found["esource"] == pytest.approx(ACTIVE["esource"], abs=0, rel=0.05)
+
+
+def test_active_fit_fails_on_a_falling_gate_a_rising_source_or_too_few_points():
+    time, excursion, gate, held, held_gate, source, current = active_runs(ACTIVE)
+    with pytest.raises(bench.BenchError, match="gate"):
+        bench.active_fit(time, excursion, 2 * GATE_REST - gate, held, 2 * GATE_REST - held_gate, source, current)
+    with pytest.raises(bench.BenchError, match="source"):
+        bench.active_fit(time, excursion, gate, held, held_gate, 2 * SOURCE_REST - source, -current)
     with pytest.raises(bench.BenchError):
-        bench.active_fit(time, excursion, 2 * SOURCE_REST - source, held, 2 * SOURCE_REST - held_source)
+        bench.active_fit(time, excursion, gate, held[:20], held_gate[:20], source[:20], current[:20])
     with pytest.raises(bench.BenchError):
-        bench.active_fit(time, excursion, source, held[:20], held_source[:20])
-    with pytest.raises(bench.BenchError):
-        bench.active_fit(time[:15], excursion[:15], source[:15], held, held_source)
+        bench.active_fit(time[:15], excursion[:15], gate[:15], held, held_gate, source, current)
 
 
 def test_limit_fit_of_a_single_tanh():

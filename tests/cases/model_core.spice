@@ -35,10 +35,12 @@ cmiller vin miller 800f
 rmiller miller rest {1/(6.2831853*800f*150meg)}
 rclamp clamp rest {1/34u}
 
-* the clamp's source, which the model bench probes: twice the gate's excursion, inverted, behind 1 ns
-eactive active rest rest vin 2
-ractive active va 1k
-cactive va rest 1p
+* the active inverter's gate and the clamp's source, which the model bench probes
+* the gate is four times the input's excursion behind 1 ns, the source its inverse
+egate gate_drive rest vin rest 4
+rgate gate_drive ga 1k
+cga ga rest 1p
+esource va rest rest ga 1
 
 xrf1a mid fb vss stand_in_res l=11.5
 xrf1b vo mid vss stand_in_res l=12
