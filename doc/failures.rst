@@ -469,6 +469,67 @@ Crossings outside the five corners
    settle_ns holds there.
    All three stay in signoff/pending.
 
+Recovery from limiting
+----------------------
+
+Second pulse after every strong return
+   As va climbs back from 110 to 230 mV below its rest after the 1.5 mA
+   pulse, the clamp's x-to-va capacitance (about 150 fF, 51 fF of it drawn
+   coupling) pushes 14 to 24 fC into x. On the extracted core the output
+   came back and rose again by 22.1 mV at tt in the high range and by 27.1
+   and 43.7 mV at ff_cold_rhigh (low and high range), against 50 fC for a
+   10 µA echo. A 150 fF MIM capacitor from ga, whose swing is opposite to
+   va's, now returns that charge: the rebound is 0.05 to 1.5 mV at tt,
+   ss_cold_rlow and ff_cold_rhigh in both ranges (signoff sim of pulse at
+   commit 7d829d4).
+
+Capacitance on va
+   0.5 to 2 pF from va to vss left the rebound at 26 to 27 mV (low range)
+   and 44 to 45 mV (high range) at ff_cold_rhigh in scratch runs of the
+   pulse deck on the extracted core, because the charge comes from va's own
+   return to rest, not from a dip coupled from x.
+
+Neutraliser from v2
+   150 fF from v2 gave 30 to 60 mV of rebound in scratch runs, because v2
+   swings much further than va in limiting and leads it.
+
+Neutraliser that released the clamp early
+   With the neutraliser on ga as it was (2.46 kΩ into the driver gates and
+   20 fF), x's fall after the pulse coupled into ga, lifted va and let the
+   clamp go while x was still high. The high range's pulse grew from 6.43
+   to 6.78 ns at ss_cold_rlow in scratch runs. Two resistors in parallel
+   with 0.72 pF at ga keep the active path's pole and give 6.64 ns, and
+   the active driver at 72 rather than 64 µm, which rests va a little
+   lower, gives 6.354 ns on the drawn core (signoff sim of pulse at
+   ss_cold_rlow, commit 7d829d4). A driver of 80 or 96 µm gave 6.25 and
+   6.07 ns but cost 1.9 and 4.0 dB of the high range's transimpedance at
+   ff, 1.62 V, 85 °C with resistors low, because the clamp then conducts
+   more at rest and the active loop multiplies its conductance.
+
+Range change glitch
+   The range switch's gate drivers at l=0.15 swung its gates in well under
+   a nanosecond, and the output moved 98 to 128 mV peak to peak on a range
+   change at tt and ff_cold_rhigh in scratch runs. At l=2 the excursion is
+   21 to 43 mV there. Longer channels (l=4) gave no further gain.
+
+Third-stage strips at 100 µA in
+   With the absolute maximum average input of 100 µA, xn3 carries 4.6 mA at
+   ff_hot in the high range, and its seven fingers put 2.98 mA/µm on the
+   met1 strips (limit 2.8). Nine fingers of the same width give 2.55 mA/µm.
+
+Contact arrays off the grid
+   The guard rings' contact arrays started half a grid step off, so that
+   rounding set some contacts 0.355 µm apart (mcon and licon spacing) once
+   the rails grew for a feed at either end. The first contact is now placed
+   on the grid.
+
+Crossings outside the five corners
+   At ff, 1.62 V, 85 °C with resistors low the high range reads 70.88 dBΩ
+   against the project's 72 dBΩ on this core (71.32 dBΩ before the wider
+   active driver). The three recorded attempts are in doc/attempts. The
+   high range's pulse at ss, 1.62 V, 85 °C with resistors low is 6.466 ns,
+   inside 6.5 ns (signoff sim of pulse there, commit 7d829d4).
+
 Model and logic
 ---------------
 

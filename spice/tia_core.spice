@@ -17,7 +17,7 @@ x1d vin v1 vdda vss tia_core_unit
 xreplica vrep vrep vdda vss tia_core_unit
 
 * second stage
-* small, so that gm2 times rf3 keeps the loop gain near 23 dB at tt
+* small, so that gm2 times rf3 keeps the loop gain near 28 dB at ff_cold_rhigh, where it is highest
 xn2 v2 v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2 v2 v1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.8 as=1.8 pd=19.2 ps=19.2
 
@@ -28,11 +28,13 @@ xn3 vo v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=9 ad=4.8 as=4.8 pd=
 xp3 vo v2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=64 ad=9.6 as=9.6 pd=102.4 ps=102.4
 
 * feedback
-* rf1a 2.93 kohm, rf1b 3.05 kohm, rf3 620 ohm
+* rf1a 2.93 kohm, rf1b 3.85 kohm, rf3 790 ohm at tt
+* rf3 and rf1b are as long as the phase margin at ff_cold_rhigh and the high range's bandwidth
+* at ff_hot allow, for the high range's transimpedance at ff, 1.62 V and 85 C
 * rf1b sits at vo, so the range switch loads vo and mid, never the summing node
 xrf1a mid fb vss sky130_fd_pr__res_high_po_1p41 l=11.5
-xrf1b vo mid vss sky130_fd_pr__res_high_po_1p41 l=12
-xrf3 v2 vo vss sky130_fd_pr__res_high_po_1p41 l=1.5
+xrf1b vo mid vss sky130_fd_pr__res_high_po_1p41 l=15.5
+xrf3 v2 vo vss sky130_fd_pr__res_high_po_1p41 l=2.2
 * 34 fF across rf1a holds the margin where the loop gain is lowest; in the low range the closed
 * switch puts it across all of rf1. More would keep the loop above unity into the inverter poles
 * at ff_cold_rhigh. Across rf1a alone, so that in the high range it does not bypass rf1b and x
