@@ -523,12 +523,16 @@ Contact arrays off the grid
    the rails grew for a feed at either end. The first contact is now placed
    on the grid.
 
-Crossings outside the five corners
-   At ff, 1.62 V, 85 °C with resistors low the high range reads 70.88 dBΩ
-   against the project's 72 dBΩ on this core (71.32 dBΩ before the wider
-   active driver). The three recorded attempts are in doc/attempts. The
-   high range's pulse at ss, 1.62 V, 85 °C with resistors low is 6.466 ns,
-   inside 6.5 ns (signoff sim of pulse there, commit 7d829d4).
+Transimpedance of the high range at ff, 1.62 V, 85 °C
+   With resistors low the amplifier's loop gain is least there, and the
+   active loop multiplies the clamp's small rest conductance at x. The high
+   range read 70.88 dBΩ against the project's 72 dBΩ on the neutralised
+   core (71.32 dBΩ before the wider active driver). RF1b 25% longer gave
+   71.65 dBΩ but 187.5 MHz at ff_hot. RF3 at l=2.2 gave 71.31 dBΩ with more
+   bandwidth everywhere, and RF3 at l=3 71.64 dBΩ, but only 39.5° of phase
+   margin at ff_cold_rhigh. RF3 at l=2.2 with RF1b at l=15.5 gives
+   72.22 dBΩ, 227 MHz at ff_hot and 50.8° at ff_cold_rhigh. Each attempt
+   is recorded with its four figures in doc/attempts.
 
 Model and logic
 ---------------
