@@ -681,6 +681,157 @@ Found while building the second range
        part to make cheaper.
      - .ci/run at commit c21bf34 (README, Use)
 
+Review of the second range's landing and of the plan for settling the core
+----------------------------------------------------------------------------
+
+The landed design was run from a clean clone and read against its drawn
+core, benches, logic, flow and model, and the extracted core was run at
+eleven points of the specification's ranges. The plan for settling the core
+was then reviewed against the same runs (R75 to R79). R79 concerns the drawn
+top, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R65
+     - serious
+     - After a 1.5 mA pulse the clamp's x-to-va capacitance (about 150 fF)
+       pushes 14 to 24 fC into x as va climbs back, and the output rises
+       again by up to 28 mV (low range) and 44 mV (high range) at
+       ff_cold_rhigh, a false second echo.
+     - A 150 fF MIM capacitor from ga, whose swing is opposite to va's,
+       returns the charge. ga is made stiffer (two resistors in parallel
+       with 0.72 pF) so that x's fall does not release the clamp early, and
+       the active driver is 72 µm. The pulse bench prints the rebound and
+       the recovery time.
+     - pulse (``pulse_rebound_mv`` at most 5 mV, ``pulse_rebound_high_mv``
+       at most 10 mV, ``pulse_recovery_ns`` and ``_high_ns`` reported) at
+       five corners; fault ``neutraliser_on_va``; tests/test_pulse_bench.py
+   * - R66
+     - serious
+     - CI took 205 min of CPU, which a two-core machine could not finish
+       in CI's 120 minutes.
+     - The loop bench solves a coarse grid and refines around each loop's
+       worst point, with one current injection for the two probes at x;
+       the decks with the logic take a largest step of 5 ns; pd_current_ua
+       has its own short bench.
+     - time of .ci/run (README, Use); tests/test_loop_bench.py
+   * - R67
+     - serious
+     - enable_start_vbp_mv took its power-down reference with 80 µA flowing
+       into the unpowered input, which lifts vbp to 15 mV at ss, 1.62 V,
+       85 °C.
+     - The enable bench keeps the input dark until en is high. The
+       datasheet gives the power-down state under light.
+     - enable (``enable_start_vbp_mv``) at five corners; make crossings
+   * - R68
+     - serious
+     - The layout's current check took the operating point with no input,
+       and xn3's met1 strips were measured from the strap's edge.
+     - The check takes the worst of both ranges, dark and with the absolute
+       maximum average input of 100 µA, at ff_hot. Strips are measured from
+       their via1 column, and xn3 has nine fingers. The rails are sized for
+       a feed at their middle or at either end.
+     - make layout (the script's own check); tests/test_layout_currents.py
+   * - R69
+     - serious
+     - en falling within picoseconds of the edge that sets done could leave
+       done high with a code reset to 16.
+     - The codes are reset when a search starts, not on the cleared valid
+       flag. The flow prints recovery and removal slack and counts them
+       into the setup and hold figures.
+     - logic bench (en falling before, on and after both edges); flow
+   * - R70
+     - minor
+     - A change of gain with en high put 62 to 126 mV peak to peak on the
+       output.
+     - The switch's gate drivers run at l=2, which cut the excursion to
+       about a third in scratch runs. The range bench prints the excursion,
+       and the datasheet says to change gain between shots.
+     - range (``range_glitch_mv``, reported) at five corners
+   * - R71
+     - minor
+     - The model's 1.5 mA pulse was 0.25 to 0.66 ns wider than the
+       transistors'.
+     - The model's amplifier drive saturates, its clamp has a fitted knee,
+       and the clamp's drive lags by the active path's fitted time constant.
+     - model (``model_pulse_error_ns`` and ``_high_ns`` within 0.3 ns) at
+       five corners
+   * - R72
+     - minor
+     - Magic's antenna check found no violation on a planted met2 plate.
+     - That plate reaches the gates only through met3, so under the kit's
+       partial-ratio rule it is no violation; the case is kept and expects a
+       clean result. A met3 comb on the same net is caught.
+     - tests/test_antenna.py
+   * - R73
+     - minor
+     - The switch's resistance and the midpoint's capacitance were given as
+       70 Ω and 115 fF.
+     - The core's comments and the datasheet give the measured figures. The
+       coupling across RF1b is the switch's own drain and source metal;
+       designed capacitance added across RF1b lowered the high range's
+       bandwidth in scratch runs (231 to 212 MHz at ff_hot for 40 fF), so
+       none was added, and the high range's bandwidth row on the extracted
+       core guards it.
+     - ac (``bw_high_mhz``) at five corners; model (``switch_on_ohm``)
+   * - R74
+     - minor
+     - The logic bench passed with the range wait cut to one cycle and the
+       settling wait halved; model/README.md described range differences
+       the cards do not show; flow/figures.py ignored SDC warnings;
+       tia_power.spice left the gate edge out of its perimeters.
+     - The logic bench checks every count that the datasheet gives (both
+       mutations fail it), model/README.md was rewritten from the cards,
+       flow/figures.py fails on any STA warning, and tia_power.spice counts
+       the gate edge in as the other blocks do.
+     - logic bench; tests/test_flow_figures.py; netlists
+   * - R75
+     - serious
+     - The rebound as first defined read nothing where the output never
+       dips, and could be gamed by removing the undershoot.
+     - The rebound is the rise above the higher of the base and the lowest
+       level so far, from the trailing half-height crossing for 40 ns.
+     - tests/test_pulse_bench.py (decay, undershoot, no undershoot)
+   * - R76
+     - serious
+     - The high range's transimpedance at ff, 1.62 V, 85 °C, its pulse at
+       ss, 1.62 V, 85 °C and the rebound pull against one another.
+     - RF3 at l=2.2 and RF1b at l=15.5, after five recorded attempts with
+       their four figures each (doc/attempts).
+     - make crossings; doc/attempts
+   * - R77
+     - serious
+     - A steady 100 µA input turns the clamp on and lowers the
+       transimpedance below its limits.
+     - 100 µA is the absolute maximum average input. The operating maximum
+       is 20 µA in the low range and 10 µA in the high range, shown by ac
+       rows at that input, and calibration runs with the input below the
+       current the datasheet gives.
+     - ac (``zt_lit_dbohm``, ``bw_lit_mhz``, ``zt_lit_high_dbohm``,
+       ``bw_lit_high_mhz``) at five corners
+   * - R78
+     - serious
+     - Both items of work claimed 100 min of CPU, and one request ending at
+       codes 0 and 31 would have moved the enable bench into the high
+       range.
+     - CI is brought to at most 65 min of CPU; pd_current_ua moves to the
+       powerdown bench; the enable bench keeps gain low at codes 0 and 31.
+     - time of .ci/run (README, Use); powerdown (``pd_current_ua``)
+   * - R79
+     - serious
+     - Loads of the top included at deck level would count twice where
+       tia_analog is drawn.
+     - Not built yet: the drawn top is the next part (drawn_top in
+       signoff/pending).
+     - none yet
+
 Departures from the plan
 ------------------------
 

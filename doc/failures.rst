@@ -292,6 +292,16 @@ Positive loop passed by the phase rule
    started just below 180°. The phase at 1 MHz is now brought into -270 to
    90°, and a stand-in loop with positive feedback must fail.
 
+Pulse bench with long steps before the pulse
+   With a largest step of 0.5 ns the pulse bench read 7.5 mV of rebound at
+   ss_cold_rlow in the low range, where 10 ps steps read 2.0 mV. A grid of
+   breakpoints that held the steps short only after 316 ns gave the
+   converged figures but took more CPU time than a 50 ps largest step over
+   the whole run, since the logic's clock edges already hold the steps
+   short before the pulse. The bench keeps its 50 ps step, which reads
+   2.4 mV there (signoff sim of pulse at ss_cold_rlow and ff_cold_rhigh,
+   commit b4c1e7e, each variant in turn).
+
 Layout
 ------
 
