@@ -299,8 +299,8 @@ Pulse bench with long steps before the pulse
    converged figures but took more CPU time than a 50 ps largest step over
    the whole run, since the logic's clock edges already hold the steps
    short before the pulse. The bench keeps its 50 ps step, which reads
-   2.4 mV there (signoff sim of pulse at ss_cold_rlow and ff_cold_rhigh,
-   commit b4c1e7e, each variant in turn).
+   2.4 mV there (signoff sim of pulse at ss_cold_rlow and ff_cold_rhigh on
+   the design of commit 17c005e, each variant in turn).
 
 Layout
 ------
