@@ -294,13 +294,14 @@ Positive loop passed by the phase rule
 
 Pulse bench with long steps before the pulse
    With a largest step of 0.5 ns the pulse bench read 7.5 mV of rebound at
-   ss_cold_rlow in the low range, where 10 ps steps read 2.0 mV. A grid of
+   ss_cold_rlow in the low range, where a 20 ps step read 2.0 mV. A grid of
    breakpoints that held the steps short only after 316 ns gave the
-   converged figures but took more CPU time than a 50 ps largest step over
-   the whole run, since the logic's clock edges already hold the steps
-   short before the pulse. The bench keeps its 50 ps step, which reads
-   2.4 mV there (signoff sim of pulse at ss_cold_rlow and ff_cold_rhigh on
-   the design of commit 17c005e, each variant in turn).
+   converged figures, but its four runs took 17.8 min of CPU time against
+   14.2 min with a 20 ps step throughout, so the steps before the pulse
+   were not where the time went. The bench keeps its 50 ps step, which
+   reads 2.4 mV there (signoff sim of pulse at ss_cold_rlow and
+   ff_cold_rhigh in both ranges on the design of commit 17c005e, each
+   variant in turn).
 
 Layout
 ------
