@@ -89,7 +89,7 @@ CI runs `.ci/run`, which does exactly that. A whole run took 51 min 24 s of wall
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make corners BENCH=ac` | one bench at the five corners in turn |
 | `make layout` | draws the core from layout/tia_core.py, checks its contacts, vias and wires against the kit's current limits, and runs Magic's antenna check |
-| `make currents` | the core's operating-point currents at ff_hot in both ranges, into layout/tia_core_currents.csv, which the layout script sizes from |
+| `make currents` | the core's operating-point currents at ff_hot in both ranges, dark and with the absolute maximum average input of 100 µA, into layout/tia_core_currents.csv, which the layout script sizes from |
 | `make rc` | the ac and offset benches at tt in both ranges with the core extracted with resistance, from a copy of signoff/tia.toml in build/rc |
 | `make pulses` | the pulse-train bench at the five corners (widths, undershoot and recovery after 1.5 mA) into build/pulses.txt |
 | `make mismatch` | 100 fixed seeds of the calibrate bench (both ranges' searches) at ss_cold_rlow and ff_hot, with the offset and dac benches in both ranges, into doc/mismatch.md |
@@ -110,7 +110,7 @@ CI runs `.ci/run`, which does exactly that. A whole run took 51 min 24 s of wall
 | vo, vrep | output | Amplifier output and replica level, for observation |
 | clk | input | 50 MHz calibration clock |
 | en | input | Enable, active high. Low powers every analog block down and keeps the code |
-| cal_req | input | Calibration request. Resets both ranges' codes to 16 and done to 0 asynchronously, and leaves a search of each range pending that starts 16 cycles after en is high |
+| cal_req | input | Calibration request. Resets both ranges' codes to 16 and done to 0 asynchronously, and leaves a search of each range pending, whose first comparator clock comes on the 20th rising clk edge after en rises |
 | gain | input | Range select, 1.8 V level, may change at any time. Low selects the low range (the specification's), high the high range (RF1 doubled) |
 | trim4 to trim0 | output | Trim code of the range in use, offset binary (16 is zero current) |
 | done | output | High once the searches of both ranges have finished, until the next request |
@@ -135,4 +135,4 @@ The project needs `signoff`, the sign-off command installed on these machines. I
 | layout/ | The gdstk script that draws tia_core from Magic's kit device generators, the core's operating-point currents with their generator, the antenna check and the picture script |
 | tools/ | gm/ID table generator, set-up script, the generators of the mismatch, crossings and results tables, and the datasheet's plot script |
 | tests/ | Tests of the project's own tools and of the benches' measurement code on stand-in networks (tests/cases), and planted faults |
-| doc/ | Datasheet with its plots, design review table, design failure notes, mismatch and crossings tables, and layout pictures |
+| doc/ | Datasheet with its plots, design review table, design failure notes, the recorded attempts on rows that resisted (doc/attempts), mismatch and crossings tables, and layout pictures |
