@@ -37,11 +37,27 @@ def figures_of(text):
     return figures
 
 
+def listed_of(text, name):
+    """Values of a line 'name: v1 v2 ...', which must appear exactly once."""
+    lines = [line for line in text.splitlines() if line.strip().startswith(name + ":")]
+    if len(lines) != 1:
+        raise DeckError(f"{len(lines)} lines list {name}")
+    try:
+        return [float(value) for value in lines[0].split(":", 1)[1].split()]
+    except ValueError:
+        raise DeckError(f"unparsed list line: {lines[0]!r}")
+
+
 def run_bench(bench, network, params, folder):
+    return figures_of(run_log(bench, network, params, folder))
+
+
+def run_log(bench, network, params, folder):
     deck = stand_in_deck(bench, network, params, folder)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise DeckError(f"ngspice failed on {bench}:\n{log[-2000:]}")
-    return figures_of(result.stdout)
+    figures_of(result.stdout)
+    return result.stdout

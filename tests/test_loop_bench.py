@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench_runner import DeckError, run_bench
+from bench_runner import DeckError, figures_of, listed_of, run_bench, run_log
 
 APD = 470e-15
 BASE = dict(gm1=10e-3, r1=1e3, f1=2e9, gm2=10e-3, r2=1e3, f2=3e9, gm3=0.05e-3, rx=2.6e3,
@@ -49,11 +49,14 @@ def expected(params):
             for name, gain in loops(p, frequency).items()}
 
 
-def sweep_points():
-    points, ua = [], 0
-    while ua <= 1500:
-        points.append(ua)
-        ua += 5 if 150 <= ua < 500 else 25
+COARSE_UA = [50 * k for k in range(31)]
+BUMPS = dict(main_a=0, main_a_ua=130, main_b=0, main_b_ua=830, buffer_a=0, buffer_a_ua=730, width_ua=20)
+
+
+def solved_points(log):
+    points = listed_of(log, "inputs_solved_ua")
+    assert set(COARSE_UA) <= set(points)
+    assert points == sorted(points) and all(abs(ua / 3.125 - round(ua / 3.125)) < 0.01 for ua in points)
     return points
 
 
@@ -74,11 +77,12 @@ def test_margins_of_the_two_cases_differ():
 
 
 def test_buffer_margin(tmp_path):
-    figures = run_bench("loop.sp", "loop_network.spice", BASE, tmp_path)
+    log = run_log("loop.sp", "loop_network.spice", BASE, tmp_path)
+    figures = figures_of(log)
     (pm, crossing), _ = expected({})["buffer"]
     assert figures["pm_buffer_deg"] == pytest.approx(pm, abs=1.0)
     assert figures["crossover_buffer_mhz"] == pytest.approx(crossing / 1e6, rel=0.03)
-    assert figures["buffer_points_crossing"] == len(sweep_points())
+    assert figures["buffer_points_crossing"] == len(solved_points(log)) == figures["points_solved"]
 
 
 def test_positive_loop_at_1mhz_fails(tmp_path):
@@ -98,7 +102,8 @@ def test_loop_below_unity_prints_failure(tmp_path):
 
 def test_active_margin_counts_only_conducting_points(tmp_path):
     params = dict(BASE, gm3=1e-6, gx=10e-3)
-    figures = run_bench("loop.sp", "loop_network.spice", params, tmp_path)
+    log = run_log("loop.sp", "loop_network.spice", params, tmp_path)
+    figures = figures_of(log)
     (pm, crossing), _ = expected(params)["active"]
     assert figures["pm_active_deg"] == pytest.approx(pm, abs=1.0)
     assert figures["crossover_active_mhz"] == pytest.approx(crossing / 1e6, rel=0.03)
@@ -106,9 +111,10 @@ def test_active_margin_counts_only_conducting_points(tmp_path):
     p = dict(BASE, **params)
     forward = p["gm1"] * p["r1"] * p["gm2"] * p["r2"] * p["gm3"]
     active = p["ga"] * p["ra"] * p["gx"]
-    conducting = [ua for ua in sweep_points()
+    points = solved_points(log)
+    conducting = [ua for ua in points
                   if ua * 1e-6 / (1 / p["rx"] + 1 / p["rc"] + forward + active) / p["rc"] > 1e-6]
-    assert 0 < len(conducting) < len(sweep_points())
+    assert 0 < len(conducting) < len(points)
     assert figures["active_points_conducting"] == len(conducting)
     assert figures["active_points_crossing"] == len(conducting)
 
@@ -127,3 +133,47 @@ def test_broken_network_fails(tmp_path):
     (tmp_path / "empty.spice").write_text("* no tia_analog here\n")
     with pytest.raises(DeckError):
         run_bench("loop.sp", str(tmp_path / "empty.spice"), BASE, tmp_path)
+
+
+def bumped(params, ua, loop):
+    """Loop gain of the bump network at a dc input, with its ac coupling."""
+    p = dict(BASE, **dict(BUMPS, **params))
+    scale = 1.0
+    names = ["main_a", "main_b"] if loop == "main" else ["buffer_a"]
+    for name in names:
+        scale += p[name] / (1 + ((ua - p[name + "_ua"]) / p["width_ua"]) ** 2)
+    frequency = np.logspace(6, math.log10(20e9), 20000)
+    if loop == "main":
+        s = 2j * math.pi * frequency
+        coupling = s * 1e-3 / (1 + s * 1e-3)
+        gain = loops(dict(p, gm3=p["gm3"] * scale), frequency)["main"] * coupling
+    else:
+        gain = loops(dict(p, gf=p["gf"] * scale), frequency)["buffer"]
+    return margin(gain, frequency)[0]
+
+
+@pytest.mark.parametrize("deep, shallow", [("main_a", "main_b"), ("main_b", "main_a")])
+def test_refinement_finds_the_worst_main_margin_between_coarse_points(tmp_path, deep, shallow):
+    params = {deep: 1, shallow: 0.5}
+    centre = dict(BUMPS)[deep + "_ua"]
+    log = run_log("loop.sp", "loop_bump_network.spice", dict(BASE, **dict(BUMPS, **params)), tmp_path)
+    figures = figures_of(log)
+    worst = bumped(params, centre, "main")
+    coarse = min(bumped(params, ua, "main") for ua in COARSE_UA)
+    assert coarse - worst > 2
+    assert figures["pm_on_deg"] == pytest.approx(worst, abs=0.3)
+    assert abs(figures["pm_on_input_ua"] - centre) <= 3.125
+    assert figures["pm_on_input_ua"] not in COARSE_UA
+    assert figures["pm_off_deg"] == pytest.approx(bumped(params, 0, "main"), abs=1.0)
+    assert figures["points_solved"] < 60
+
+
+def test_refinement_finds_the_worst_buffer_margin_between_coarse_points(tmp_path):
+    params = dict(buffer_a=2)
+    log = run_log("loop.sp", "loop_bump_network.spice", dict(BASE, **dict(BUMPS, **params)), tmp_path)
+    figures = figures_of(log)
+    worst = bumped(params, 730, "buffer")
+    coarse = min(bumped(params, ua, "buffer") for ua in COARSE_UA)
+    assert coarse - worst > 2
+    assert figures["pm_buffer_deg"] == pytest.approx(worst, abs=0.3)
+    assert abs(figures["pm_buffer_input_ua"] - 730) <= 3.125
