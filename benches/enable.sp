@@ -23,7 +23,9 @@ rgain gain_source gain 50
 * a steady 80 uA, well beyond the trim span, drives every decision of a search
 * one way, so the searches leave code 0 and then code 31 held through power-down. The second
 * request's searches end near 3670 ns, before en falls at 3800 ns.
-iapd 0 x pwl(0 80u 1200n 80u 1201n 0 2800n 0 2801n -80u 3800n -80u 3801n 0)
+* the input is dark until en is high: lit while powered down, it forward-biases the DAC
+* switches' drains into their n-well and moves the bias lines' power-down reference at t = 0
+iapd 0 x pwl(0 0 100n 0 101n 80u 1200n 80u 1201n 0 2800n 0 2801n -80u 3800n -80u 3801n 0)
 capd x 0 470f
 cload vout 0 200f
 
@@ -73,13 +75,11 @@ let settle_low_ns = (settled_low - 2200.1e-9) * 1e9
 let settle_high_ns = (settled_high - 4800.1e-9) * 1e9
 let settle_ns = (settle_low_ns + settle_high_ns + abs(settle_low_ns - settle_high_ns)) / 2
 
-* supply power, enabled and powered down
+* supply power, enabled
 let supply_power = -v(supply) * i(vsupply)
 meas tran active_power avg supply_power from=5300n to=5400n
-meas tran pd_current avg i(vsupply) from=4600n to=4790n
 let power_mw = active_power * 1000
-let pd_current_ua = -pd_current * 1e6
 
-print start_vbn_mv start_vbp_mv final_drift_mv settle_low_ns settle_high_ns settle_ns power_mw pd_current_ua
+print start_vbn_mv start_vbp_mv final_drift_mv settle_low_ns settle_high_ns settle_ns power_mw
 .endc
 .end

@@ -49,18 +49,13 @@ xanalog x vin clamp vg vf vout vo vrep pos3 pos2 pos1 pos0 neg3 neg2 neg1 neg0 n
 * dc inputs from 0 to 1.5 mA on a grid of 3.125 uA, indexed 0 to 480. Every 16th point (50 uA)
 * is solved first, then the points halfway to the nearest solved neighbours of each loop's
 * worst point, until they are one grid step apart
-* clamp current at every grid point from one dc sweep, which steps from the last solution
-dc iapd 0 1.5m 3.125u
-set sweep_plot = $curplot
+* every point is solved on its own: at ff_cold_rhigh even a dc sweep's points, which start
+* from the last solution, fall back to gmin stepping
+setplot new
+set book_plot = $curplot
 let fine_ua = 3.125
 let points = 481
 let coarse = 16
-let clamp_dc = i(vloop_clamp)
-let swept = length(clamp_dc)
-if swept <> points
-  echo Error: the dc sweep gave $&swept points instead of 481
-end
-
 let solved = vector(points) * 0
 let pending = vector(points) * 0
 let margin_on = vector(points) * 0 + 1000
@@ -96,6 +91,9 @@ while waiting > 0
       let ua = index * fine_ua
       let idc = ua * 1u
       alter iapd dc = $&idc
+      op
+      let clamp_now = i(vloop_clamp)
+      set plot_op = $curplot
 
       * voltage injection at each probe, then current injection at x and at vf
       alter vloop_input acmag=1
@@ -129,8 +127,8 @@ while waiting > 0
       let vx = v(vf)
       let ix = i(vloop_buffer)
       set plot_f = $curplot
-      setplot $sweep_plot
-      let counted_here = clamp_dc[index] gt 1u
+      setplot $book_plot
+      let counted_here = {$plot_op}.clamp_now gt 1u
       let frequency_here = {$plot_x}.frequency
 
       foreach probe 1 2 3
@@ -218,7 +216,7 @@ while waiting > 0
         end
       end
 
-      destroy $plot_input $plot_clamp $plot_x $plot_buffer $plot_f
+      destroy $plot_op $plot_input $plot_clamp $plot_x $plot_buffer $plot_f
       let solved[index] = 1
       let pending[index] = 0
       let solved_count = solved_count + 1

@@ -59,6 +59,11 @@ if away_low > 0.01
 end
 let settle_ns = (settle_up_ns + settle_down_ns + abs(settle_up_ns - settle_down_ns)) / 2
 let step_mv = abs(final_high - final_low) * 1000
-print settle_up_ns settle_down_ns settle_ns step_mv
+
+* excursion of each change, the largest distance from the level the output settles to
+let range_glitch_up_mv = away_high * 1000
+let range_glitch_down_mv = away_low * 1000
+let range_glitch_mv = (range_glitch_up_mv + range_glitch_down_mv + abs(range_glitch_up_mv - range_glitch_down_mv)) / 2
+print settle_up_ns settle_down_ns settle_ns step_mv range_glitch_up_mv range_glitch_down_mv range_glitch_mv
 .endc
 .end

@@ -1,10 +1,11 @@
 import math
 
+import numpy as np
 import pytest
 
 from bench_runner import DeckError, run_bench
 
-BASE = dict(step_up=0.05, tau_up=10e-9, step_down=-0.04, tau_down=20e-9, done_at=0.9e-6)
+BASE = dict(step_up=0.05, tau_up=10e-9, step_down=-0.04, tau_down=20e-9, done_at=0.9e-6, spike_up=0.0, spike_down=0.0)
 
 
 def settle_ns(step, tau):
@@ -30,3 +31,27 @@ def test_a_change_inside_the_band_settles_at_once(tmp_path):
 def test_late_done_is_an_error(tmp_path):
     with pytest.raises(DeckError):
         run_bench("range.sp", "range_network.spice", dict(BASE, done_at=1.2e-6), tmp_path)
+
+
+def excursion_mv(step, tau, spike):
+    """Largest distance from the settled level after a change, with its spike, on a fine grid."""
+    time = np.linspace(0, 400e-9, 400001)
+    away = -step * np.exp(-time / tau) + spike * np.exp(-(((time - 5e-9) / 2e-9) ** 2))
+    return 1e3 * np.abs(away).max()
+
+
+@pytest.mark.parametrize("spike_up, spike_down", [(0.12, -0.03), (0.03, -0.12), (-0.09, 0.0)])
+def test_excursion_of_each_change_and_the_worst(tmp_path, spike_up, spike_down):
+    params = dict(BASE, spike_up=spike_up, spike_down=spike_down)
+    figures = run_bench("range.sp", "range_network.spice", params, tmp_path)
+    up = excursion_mv(BASE["step_up"], BASE["tau_up"], spike_up)
+    down = excursion_mv(BASE["step_down"], BASE["tau_down"], spike_down)
+    assert figures["range_glitch_up_mv"] == pytest.approx(up, rel=0.02)
+    assert figures["range_glitch_down_mv"] == pytest.approx(down, rel=0.02)
+    assert figures["range_glitch_mv"] == pytest.approx(max(up, down), rel=0.02)
+
+
+def test_excursion_without_spike_is_the_level_change(tmp_path):
+    figures = run_bench("range.sp", "range_network.spice", BASE, tmp_path)
+    assert figures["range_glitch_up_mv"] == pytest.approx(1e3 * abs(BASE["step_up"]), rel=0.02)
+    assert figures["range_glitch_down_mv"] == pytest.approx(1e3 * abs(BASE["step_down"]), rel=0.02)
