@@ -46,7 +46,7 @@ xanalog x x x summing summing vout vo vrep pos3 pos2 pos1 pos0 neg3 neg2 neg1 ne
 cload vout 0 200f
 
 .control
-tran 0.5n 3.5u
+tran 1n 3.5u 0 10n
 meas tran vo16 avg v(vo) from=0.8u to=1u
 meas tran vo15 avg v(vo) from=1.4u to=1.5u
 meas tran vo17 avg v(vo) from=1.9u to=2u

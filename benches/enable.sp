@@ -33,9 +33,12 @@ xtop x x x vg vg vout vo vrep clk en cal_req gain trim4 trim3 trim2 trim1 trim0 
 
 .option method=gear
 .save v(vout) v(supply) i(vsupply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xtop.xanalog.vbn) v(xtop.xanalog.vbp)
-.tran 0.1n 5400n 0 0.2n
+.tran 0.1n 5400n 0 5n
 
 .control
+* ngspice cuts trtol from 7 to 1 where a deck has XSPICE devices, the logic's bridges here,
+* which holds the analog to needlessly short steps; 7 is set back
+set xtrtol=7
 run
 let code = (16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(supply)
 meas tran code_low find code at=2740n

@@ -78,7 +78,7 @@ meas tran neg3_0 find v(neg3) at=350n
 meas tran pos3_31 find v(pos3) at=750n
 meas tran neg3_31 find v(neg3) at=750n
 let half = v(supply)[0] / 2
-let held = (pos3_0 < half) + (neg3_0 > half) + (pos3_31 > half) + (neg3_31 < half)
+let held = (pos3_0 lt half) + (neg3_0 gt half) + (pos3_31 gt half) + (neg3_31 lt half)
 if held < 4
   echo Error: the dac inputs do not hold codes 0 and 31
 end

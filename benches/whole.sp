@@ -27,9 +27,12 @@ xtop x x x vg vg vout vo vrep clk en cal_req gain trim4 trim3 trim2 trim1 trim0 
 
 .option method=gear
 .save v(vout) v(vo) v(vrep) v(done) v(supply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 20p 1280n 0 0.1n
+.tran 20p 1280n 0 5n
 
 .control
+* ngspice cuts trtol from 7 to 1 where a deck has XSPICE devices, the logic's bridges here,
+* which holds the analog to needlessly short steps; 7 is set back
+set xtrtol=7
 run
 
 * calibration
