@@ -28,12 +28,11 @@ xtop x x x vg vg vout vo vrep clk en cal_req gain trim4 trim3 trim2 trim1 trim0 
 
 .option method=gear
 .save v(vout) v(done) v(supply)
-.tran 0.1n 1800n 0 5n
+* the excursion is a peak of a few nanoseconds: it moved by 5 to 7 mV with trtol at 7, even
+* with this step, so the step and ngspice's trtol of 1 are kept
+.tran 0.1n 1800n 0 0.2n
 
 .control
-* ngspice cuts trtol from 7 to 1 where a deck has XSPICE devices, the logic's bridges here,
-* which holds the analog to needlessly short steps; 7 is set back
-set xtrtol=7
 run
 let done_level = v(done) - v(supply) / 2
 meas tran done_time when done_level=0 rise=1 from=100n
