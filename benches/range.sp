@@ -28,6 +28,8 @@ xtop x x x vg vg vout vo vrep clk en cal_req gain trim4 trim3 trim2 trim1 trim0 
 
 .option method=gear
 .save v(vout) v(done) v(supply)
+* the excursion is a peak of a few nanoseconds: it moved by 5 to 7 mV with trtol at 7, even
+* with this step, so the step and ngspice's trtol of 1 are kept
 .tran 0.1n 1800n 0 0.2n
 
 .control
@@ -59,6 +61,11 @@ if away_low > 0.01
 end
 let settle_ns = (settle_up_ns + settle_down_ns + abs(settle_up_ns - settle_down_ns)) / 2
 let step_mv = abs(final_high - final_low) * 1000
-print settle_up_ns settle_down_ns settle_ns step_mv
+
+* excursion of each change, the largest distance from the level the output settles to
+let range_glitch_up_mv = away_high * 1000
+let range_glitch_down_mv = away_low * 1000
+let range_glitch_mv = (range_glitch_up_mv + range_glitch_down_mv + abs(range_glitch_up_mv - range_glitch_down_mv)) / 2
+print settle_up_ns settle_down_ns settle_ns step_mv range_glitch_up_mv range_glitch_down_mv range_glitch_mv
 .endc
 .end
