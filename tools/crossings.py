@@ -19,7 +19,8 @@ POINTS = [
     ("tt_cold", "tt", ["temp=-40"], "tt, 1.8 V, -40 °C"),
     ("tt_hot", "tt", ["temp=85"], "tt, 1.8 V, 85 °C"),
 ]
-BENCHES = ["ac", "noise", "loop", "dac", "startup", "pulse", "pulse_train", "enable", "whole", "calibrate", "range"]
+BENCHES = ["ac", "noise", "loop", "dac", "startup", "pulse", "pulse_train", "enable", "powerdown", "whole", "calibrate",
+           "range"]
 ROW = re.compile(r"^row (\S+), (.+?): (\S+) (.*) at (\S+)(?: \S+=\S+)*$")
 FIGURES = re.compile(r"^(\S+) (\S+)((?: [a-z]+=\S+)*): (.*)$")
 
