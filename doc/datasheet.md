@@ -133,10 +133,10 @@ Calibration runs once after power-up, and again whenever the output level must b
 
 1. Apply the supply and run the 50 MHz clock.
 2. Pulse cal_req high. It resets both codes to 16 (zero DAC current) and done to 0 at once, and leaves a request pending. Its release is synchronised to clk, so the searches start only with the clock running.
-3. Raise en, or hold it high. The logic synchronises en in two clock cycles and then waits 16 cycles (320 ns), because the amplifier and the comparator need up to 200 ns after enable to settle. Until the wait ends gain selects the range, so the untrimmed offset of either range can be observed.
+3. Raise en, or hold it high. The logic synchronises en in two clock cycles, waits 16 cycles (320 ns) and starts the search on the next cycle, so the first comparator clock comes on the 20th rising clk edge after en rises, or the 22nd after cal_req falls when en is already high. The wait lets the amplifier and the comparator settle, which takes up to 200 ns after enable. Until the search starts gain selects the range and both codes stay at 16, so the untrimmed offset of either range can be observed.
 4. The low range is searched first, with the range held low whatever gain does. Each bit takes two cycles, most significant bit first. In the first cycle the trial bit is applied and the output settles, and in the second the comparator is clocked (cmp_clk high for half a cycle) and the bit is kept or cleared.
 5. The logic then switches the core and the DAC to the high range, waits three cycles for them to settle, and searches the high range's code in the same way.
-6. One cycle after the tenth decision done rises and the register clock stops.
+6. One cycle after the tenth decision done rises and the register clock stops. done rises on the 43rd rising clk edge after en, or on the 30th when the high range is searched alone.
 
 ```
 clk       _/‾\_/‾\_/‾\_ ... _/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_
@@ -151,7 +151,7 @@ done      _____________ ... _________ ... _________________ ... ______/‾‾‾
 
 Outside a search, high (the core's range switch and the DAC's halving) and the code in use follow gain without the clock, which may be stopped after calibration. trim shows the code in use, and a change of gain moves the range and the code together within a few nanoseconds.
 
-A drop of en aborts the search in progress, done stays low and the request stays pending. The low range's code is kept once en has stayed high for one cycle after its last decision, the same margin that done has after the high range's last decision. A drop before that clears the low code, and the next enable runs both searches. A later drop keeps it, and the next enable runs the high range's search alone, so a calibration can finish across enable windows shorter than both searches. A request at any point, the range change included, restarts both searches.
+A drop of en aborts the search in progress, done stays low and the request stays pending. The low range's code is kept once en has stayed high for one cycle after its last decision, the same margin that done has after the high range's last decision. A drop before that leaves the low code to be searched again, and the next enable runs both searches. Each search resets its own code to 16 as it starts, so until then trim shows the code that the aborted search left. A later drop keeps it, and the next enable runs the high range's search alone, so a calibration can finish across enable windows shorter than both searches. A request at any point, the range change included, restarts both searches.
 
 In the calibrate bench at tt (whole circuit with tia_core extracted, the logic in d_cosim, 10 mismatch seeds, CI run of commit c21bf34) done rises 850.5 ns after en, within the 1.5 µs of the specification. The searches are clocked, so the figure does not depend on the transistor corner. Before the first cal_req after power-up, trim and done are undefined.
 
