@@ -45,9 +45,6 @@ let width_ns = (trailing - leading) * 1e9
 * from the trailing crossing for 40 ns, so a plain decay and the return from an undershoot read zero
 * recovery: from the trailing crossing until the output stays within 5 mV of its base
 let window_end = trailing + 40n
-if window_end > 371n
-  echo Error: the rebound window ends after the run
-end
 set trailing_at = $&trailing
 set window_at = $&window_end
 set base_at = $&base
@@ -74,14 +71,28 @@ while j <= last
   end
   let j = j + 1
 end
-if outside > time[last] - 2 * step
-  echo Error: the output is not within 5 mV of its base when the run ends
-end
 set rebound_at = $&rebound
 set outside_at = $&outside
+let fits = time[last] ge $window_at
+let settles = outside lt time[last] - 2 * step
+set fits_at = $&fits
+set settles_at = $&settles
 setplot tran1
-let rebound_mv = $rebound_at * 1000
-let recovery_ns = ($outside_at - trailing) * 1e9
-print swing_mv width_ns rebound_mv recovery_ns
+print swing_mv width_ns
+
+* a pulse that ends too late for the window, or an output still away from its base when the
+* run ends, prints no rebound or recovery, so those rows fail while the width is still judged
+if $fits_at
+  let rebound_mv = $rebound_at * 1000
+  print rebound_mv
+else
+  echo the rebound window ends after the run, so no rebound is printed
+end
+if $settles_at
+  let recovery_ns = ($outside_at - trailing) * 1e9
+  print recovery_ns
+else
+  echo the output is not within 5 mV of its base when the run ends, so no recovery is printed
+end
 .endc
 .end

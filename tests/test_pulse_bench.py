@@ -69,9 +69,18 @@ def test_return_from_an_undershoot_alone_reads_zero(tmp_path):
     assert figures["rebound_mv"] == pytest.approx(0, abs=0.05)
 
 
-def test_output_that_never_settles_fails(tmp_path):
-    with pytest.raises(DeckError):
-        run(tmp_path, slow=0.03, tau_slow=1e-6)
+def test_output_that_never_settles_prints_no_recovery(tmp_path):
+    # signoff fails a row whose figure is missing, so the recovery row fails while the width stands
+    figures = run(tmp_path, slow=0.03, tau_slow=1e-6)
+    assert "recovery_ns" not in figures
+    assert figures["width_ns"] == pytest.approx(4.3 + math.log(0.57 / 0.27), abs=0.05)
+
+
+def test_pulse_ending_after_the_window_prints_no_rebound(tmp_path):
+    # the trailing crossing comes 20 ns after the input's, so the 40 ns window passes the run's end
+    figures = run(tmp_path, tau=20e-9 / math.log(2))
+    assert "rebound_mv" not in figures and "recovery_ns" not in figures
+    assert figures["width_ns"] == pytest.approx(4.3 + 20, abs=0.1)
 
 
 def test_pulse_that_never_ends_fails(tmp_path):
