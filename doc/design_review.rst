@@ -675,10 +675,7 @@ Found while building the second range
        10 min 37 s before the high range. The rows' runs take 17,682 s of
        CPU time; the loop bench at ff_cold_rhigh alone takes 839 s (low) and
        812 s (high) and ends the row stage.
-     - None taken yet: the run is within CI's 120 minutes. The loop bench's
-       margin search, a ngspice control-language loop over every frequency
-       point of six ac runs at each of about 120 operating points, is the
-       part to make cheaper.
+     - None taken then; R66 and R78 later brought the CPU time down.
      - .ci/run at commit c21bf34 (README, Use)
 
 Review of the second range's landing and of the plan for settling the core
@@ -871,11 +868,11 @@ Simulation overrode the plan in the places below. Each was found in
      - enable
    * - The range sets the recovery from limiting, so the 1.5 mA pulse holds
        in the high range at ss_cold_rlow and at both ss crossings at 85 °C
-     - One 480 µm clamp and CF across RF1a serve both ranges; nothing
-       switches with the range. The pulse is 6.44 ns at ss_cold_rlow and
-       6.47 ns at ss, 1.62 V, 85 °C with resistors high, but 6.55 ns at ss,
-       1.62 V, 85 °C with resistors low (make crossings), which stays open in
-       signoff/pending.
+     - One 480 µm clamp, CF across RF1a and a 72 µm active driver serve both
+       ranges; nothing switches with the range. With the neutraliser in
+       place the pulse is 6.23 ns at ss_cold_rlow (CI run of commit
+       0b2ef9c) and 6.34 ns at ss, 1.62 V, 85 °C with resistors low (make
+       crossings at commit 0b2ef9c).
      - pulse (``pulse_width_high_ns``); make crossings
    * - DAC units in two halves on the same bias lines
      - Each half is the bias diode's finger at twice its length, so the

@@ -1,6 +1,6 @@
 # nought-echo
 
-nought-echo is the receiver front end of a short-range LiDAR chip, delivered as hard IP on SKY130 at 1.8 V, with two gain ranges. The photocurrent of the on-chip APD (modelled as a current source with 470 fF) enters a shunt-feedback transimpedance amplifier of three CMOS inverters with two res_high_po feedback resistors. An active feedback path, a unity-gain inverter driven from the second stage that returns to the input through a diode-connected nfet, sinks large photocurrents at the input, so the output limits cleanly without a limiting amplifier. An inverter with resistive feedback drives the 200 fF next-stage load. At start-up a successive-approximation loop trims the amplifier's output DC level onto a shorted-input replica of the first inverter through a 5-bit current-steering DAC at the input and a StrongARM comparator. A transmission gate across half of RF1 selects the gain range: closed, the specification's range; open, RF1 doubled for at least 72 dBΩ and 200 MHz. The DAC's step halves in the high range, and the logic keeps one trim code a range and searches both on a request. Header switches power every analog block down between laser shots, and the logic keeps the trim codes.
+nought-echo is the receiver front end of a short-range LiDAR chip, delivered as hard IP on SKY130 at 1.8 V, with two gain ranges. The photocurrent of the on-chip APD (modelled as a current source with 470 fF) enters a shunt-feedback transimpedance amplifier of three CMOS inverters with two res_high_po feedback resistors. An active feedback path, a unity-gain inverter driven from the second stage that returns to the input through a diode-connected nfet, sinks large photocurrents at the input, so the output limits cleanly without a limiting amplifier. An inverter with resistive feedback drives the 200 fF next-stage load. At start-up a successive-approximation loop trims the amplifier's output DC level onto a shorted-input replica of the first inverter through a 5-bit current-steering DAC at the input and a StrongARM comparator. A transmission gate across the second segment of RF1 selects the gain range: closed, the specification's range; open, RF1 about 2.3 times as large for at least 72 dBΩ and 200 MHz. The DAC's step halves in the high range, and the logic keeps one trim code a range and searches both on a request. Header switches power every analog block down between laser shots, and the logic keeps the trim codes.
 
 ```
  iin ─┬─ x ──┬── vin ─[inv1 x4]─ v1 ─[inv2]─ v2 ─[inv3]─┬── vo ──[buffer]────── vout (200 fF)
@@ -15,62 +15,73 @@ nought-echo is the receiver front end of a short-range LiDAR chip, delivered as 
 
 ## Results
 
-Every row is simulated with tia_core extracted from its drawn layout (capacitance only) and the other blocks on the schematic. The table below was written by `tools/results.py` from the signoff report of one `.ci/run` in a clean clone of commit c21bf34 (build/signoff/tia/spec/values.csv of that run). Each cell is the figure nearest its limit at that corner, over the seeds where a row has them. Rows whose names end in `_high` are the high range (gain high, set by the row with `at = {gain = [1]}`); every other row is measured with gain low. The rows of the specification are those of signoff/tia.limits.toml; the others (the high range's rows, range_settle_ns, power_goal_mw, the bias lines' start at enable, model_zt_dbohm, the model's bandwidth and high-range rows and smoke_failures) are the project's own, in signoff/tia.toml. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -40 °C, resistors and capacitors low), ff_cold_rhigh (ff, 1.98 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every row is simulated with tia_core extracted from its drawn layout (capacitance only) and the other blocks on the schematic. The table below was written by `tools/results.py` from the signoff report of one `.ci/run` in a clean clone of commit 0b2ef9c (build/signoff/tia/spec/values.csv of that run). Each cell is the figure nearest its limit at that corner, over the seeds where a row has them. Rows whose names end in `_high` are the high range (gain high, set by the row with `at = {gain = [1]}`); every other row is measured with gain low. The rows of the specification are those of signoff/tia.limits.toml; the others (the high range's rows, the rows with a steady input at each range's operating maximum, the rebound and recovery after the 1.5 mA pulse, range_settle_ns and range_glitch_mv, power_goal_mw, the bias lines' start at enable, model_zt_dbohm, the model's bandwidth, pulse-width and high-range rows and smoke_failures) are the project's own, in signoff/tia.toml. Rows whose names contain `_lit` carry a steady input of 20 µA (low range) or 10 µA (high range). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -40 °C, resistors and capacitors low), ff_cold_rhigh (ff, 1.98 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 | Row | Limit | Unit | tt | ss_cold | ss_cold_rlow | ff_cold_rhigh | ff_hot |
 |---|---|---|---|---|---|---|---|
-| zt_high_dbohm | ≥ 72 | dBOhm | 75.09 | 75.9 | 72.83 | 76.37 | 73.39 |
-| bw_high_mhz | ≥ 200 | MHz | 337.4 | 280.3 | 227.8 | 362.6 | 224.1 |
-| noise_high_na | ≤ 100 | nA | 43.46 | 39.2 | 45.01 | 35.58 | 50.75 |
-| pulse_width_high_ns | 3.5 to 6.5 | ns | 6.157 | 6.349 | 6.435 | 5.711 | 5.989 |
-| pm_off_high_deg | ≥ 45 | deg | 80.59 | 76.57 | 79.06 | 84.38 | 88.49 |
-| pm_on_high_deg | ≥ 45 | deg | 80.09 | 75.57 | 77.34 | 60.54 | 85.88 |
-| pm_active_high_deg | ≥ 45 | deg | 180 | 180 | 180 | 65.98 | 157.2 |
-| dac_span_up_high_mv | ≥ 45 | mV | 86.12 | 63.91 | 62.43 | 75.2 | 104.9 |
-| dac_span_down_high_mv | ≥ 45 | mV | 101.8 | 77.72 | 76.59 | 89.89 | 120.9 |
-| cal_offset_high_mv | ≤ 15 | mV | 7.417 | 5.915 | 5.73 | 6.159 | 8.703 |
-| raw_offset_high_mv | reported | mV | 7.735 | 5.019 | 5.068 | 12.81 | 14.81 |
-| range_settle_ns | ≤ 200 | ns | 3.814 | 4.216 | 3.765 | 3.467 | 4.032 |
-| power_high_mw | ≤ 20 | mW | 15.97 | – | – | – | – |
-| power_goal_mw | ≤ 10 | mW | 15.99 | – | – | – | – |
-| enable_start_vbn_mv | ≤ 10 | mV | 0.002966 | 0.002478 | 0.002465 | 0.001203 | 0.01453 |
-| enable_start_vbp_mv | ≤ 10 | mV | 5.189 | 6.172 | 0.7494 | 2.707 | 6.543 |
-| model_zt_dbohm | ≥ 64 | dBOhm | 69.03 | 69.97 | 66.95 | 70.2 | 67.28 |
-| model_agreement_high_db | ≤ 1 | dB | 0.004799 | 0.006721 | 0.007221 | 0.0004289 | 0.002536 |
-| model_bw_error_pct | -10 to 10 | % | 3.402 | 0.1068 | -3.863 | 1.963 | -0.6848 |
-| model_bw_error_high_pct | -10 to 10 | % | 0.5203 | 1.024 | 2.252 | 2.178 | -2.612 |
+| zt_high_dbohm | ≥ 72 | dBOhm | 76.14 | 76.93 | 73.91 | 77.54 | 74.59 |
+| bw_high_mhz | ≥ 200 | MHz | 344.7 | 320.8 | 314.1 | 335 | 227.2 |
+| noise_high_na | ≤ 100 | nA | 41.77 | 38.46 | 43.39 | 34.22 | 48.52 |
+| pulse_width_high_ns | 3.5 to 6.5 | ns | 5.925 | 6.187 | 6.231 | 5.548 | 5.767 |
+| zt_lit_dbohm | ≥ 64 | dBOhm | 68.96 | 69.51 | 66.5 | 70.27 | 67.37 |
+| bw_lit_mhz | ≥ 200 | MHz | 789 | 573.9 | 598.6 | 549.6 | 516.7 |
+| zt_lit_high_dbohm | ≥ 72 | dBOhm | 75.9 | 76.28 | 73.25 | 77.5 | 74.45 |
+| bw_lit_high_mhz | ≥ 200 | MHz | 368.8 | 271.3 | 258.3 | 344.4 | 245.4 |
+| pulse_rebound_mv | ≤ 5 | mV | 0.0007942 | 0 | 2.4 | 0.4104 | 1.215 |
+| pulse_rebound_high_mv | ≤ 10 | mV | 0.0004784 | 0.1226 | 0.5837 | 2.026 | 0.3207 |
+| pulse_recovery_ns | reported | ns | 2.739 | 2.669 | 1.353 | 3.142 | 2.241 |
+| pulse_recovery_high_ns | reported | ns | 3.558 | 3.507 | 2.635 | 3.6 | 3.826 |
+| pm_off_high_deg | ≥ 45 | deg | 79.49 | 72.68 | 72.91 | 84.87 | 86.62 |
+| pm_on_high_deg | ≥ 45 | deg | 78.52 | 72.68 | 71.66 | 50.76 | 74.02 |
+| pm_active_high_deg | ≥ 45 | deg | 101.1 | 159.9 | 180 | 54.47 | 87.99 |
+| dac_span_up_high_mv | ≥ 45 | mV | 96.17 | 71.15 | 69.82 | 85.97 | 119.3 |
+| dac_span_down_high_mv | ≥ 45 | mV | 115.9 | 88.3 | 87.69 | 103 | 139.8 |
+| cal_offset_high_mv | ≤ 15 | mV | 6.86 | 4.432 | 3.849 | 7.603 | 7.777 |
+| raw_offset_high_mv | reported | mV | 10.42 | 8.06 | 8.552 | 17.63 | 19.51 |
+| range_settle_ns | ≤ 200 | ns | 14.66 | 0 | 0 | 14.29 | 19.18 |
+| power_high_mw | ≤ 20 | mW | 16.44 | – | – | – | – |
+| power_goal_mw | ≤ 10 | mW | 16.41 | – | – | – | – |
+| enable_start_vbn_mv | ≤ 10 | mV | 0.002914 | 0.002481 | 0.002466 | 0.001205 | 0.0144 |
+| enable_start_vbp_mv | ≤ 10 | mV | 0.001582 | 0.0002597 | 0.0004566 | 0.0001667 | 0.003673 |
+| model_zt_dbohm | ≥ 64 | dBOhm | 69.09 | 70.02 | 67.06 | 70.29 | 67.43 |
+| model_agreement_high_db | ≤ 1 | dB | 0.006076 | 0.008879 | 0.01343 | 0.0006763 | 0.003719 |
+| model_bw_error_pct | -10 to 10 | % | -1.825 | -1.487 | 0.318 | 3.876 | 2.476 |
+| model_bw_error_high_pct | -10 to 10 | % | -1.296 | -2.064 | 1.001 | 4.351 | -2.569 |
+| model_pulse_error_ns | -0.3 to 0.3 | ns | -0.01538 | 0.04848 | 0.08633 | -0.08041 | -0.04557 |
+| model_pulse_error_high_ns | -0.3 to 0.3 | ns | -0.03434 | 0.09685 | 0.1307 | -0.09841 | -0.06597 |
 | smoke_failures | ≤ 0 |  | 0 | – | – | – | – |
-| zt_dbohm | ≥ 64 | dBOhm | 69.02 | 69.97 | 66.96 | 70.2 | 67.28 |
-| bw_mhz | ≥ 200 | MHz | 548.7 | 572.2 | 627.4 | 473.3 | 411.1 |
-| noise_na | ≤ 141 | nA | 65.4 | 56.14 | 65.19 | 54.43 | 77.55 |
-| pulse_width_ns | 3.5 to 6.5 | ns | 5.95 | 6.083 | 6.114 | 5.65 | 5.834 |
-| pm_off_deg | ≥ 45 | deg | 78.73 | 67.92 | 66.54 | 90.77 | 88.41 |
-| pm_on_deg | ≥ 45 | deg | 78.15 | 67.92 | 66.54 | 73.08 | 86.2 |
-| pm_active_deg | ≥ 45 | deg | 180 | 180 | 180 | 77.65 | 180 |
-| pm_buffer_deg | ≥ 45 | deg | 65.97 | 63.03 | 66.03 | 70.64 | 73.95 |
+| range_glitch_mv | reported | mV | 20.16 | 9.098 | 7.906 | 24.62 | 16.64 |
+| zt_dbohm | ≥ 64 | dBOhm | 69.08 | 70.02 | 67.06 | 70.29 | 67.43 |
+| bw_mhz | ≥ 200 | MHz | 746.1 | 735.7 | 741 | 539.9 | 486.8 |
+| noise_na | ≤ 141 | nA | 64.62 | 55.29 | 63.69 | 53.89 | 76.26 |
+| pulse_width_ns | 3.5 to 6.5 | ns | 5.793 | 5.961 | 5.953 | 5.494 | 5.662 |
+| pm_off_deg | ≥ 45 | deg | 76.96 | 66.14 | 62.06 | 90.96 | 86.57 |
+| pm_on_deg | ≥ 45 | deg | 76.53 | 66.14 | 62.06 | 68.33 | 84.65 |
+| pm_active_deg | ≥ 45 | deg | 122.5 | 180 | 180 | 69.46 | 108.1 |
+| pm_buffer_deg | ≥ 45 | deg | 65.44 | 62.8 | 65.74 | 70.01 | 73.45 |
 | startup_ns | ≤ 200 | ns | 134.1 | 177.6 | 149.6 | 117.5 | 112.3 |
-| dac_span_up_mv | ≥ 45 | mV | 86.05 | 64.31 | 63.13 | 73.99 | 104.3 |
-| dac_span_down_mv | ≥ 45 | mV | 101.2 | 79.52 | 79.14 | 88.46 | 119.6 |
-| dac_step_mv | reported | mV | 6.041 | 4.639 | 4.589 | 5.24 | 7.222 |
-| cal_offset_mv | ≤ 15 | mV | 6.347 | 5.557 | 5.54 | 5.823 | 8.058 |
-| raw_offset_mv | reported | mV | 8.532 | 5.532 | 5.453 | 12.87 | 15.33 |
-| cal_time_ns | ≤ 1500 | ns | 850.5 | 850.5 | 850.5 | 850.5 | 850.5 |
-| settle_ns | ≤ 200 | ns | 132.6 | 172.5 | 143.2 | 118.9 | 113 |
-| power_mw | ≤ 20 | mW | 15.99 | – | – | – | – |
-| pd_current_ua | ≤ 5 | uA | 0.002808 | 0.01669 | 0.01662 | 0.004934 | 0.004898 |
-| function_tt | ≥ 64 | dBOhm | 69.02 | – | – | – | – |
-| function | ≥ 64 | dBOhm | 69.02 | 69.89 | 66.89 | 70.2 | 67.28 |
-| model_agreement_db | ≤ 1 | dB | 0.004822 | 0.002904 | 0.005071 | 0.0007925 | 0.002795 |
-| walk_ns | reported | ns | 0.6735 | 0.7101 | 0.8442 | 0.6101 | 0.7974 |
+| dac_span_up_mv | ≥ 45 | mV | 86.25 | 64.58 | 63.95 | 74.68 | 105.7 |
+| dac_span_down_mv | ≥ 45 | mV | 102.3 | 80.22 | 80.45 | 89.41 | 122.2 |
+| dac_step_mv | reported | mV | 6.081 | 4.671 | 4.658 | 5.293 | 7.353 |
+| cal_offset_mv | ≤ 15 | mV | 6.405 | 6.55 | 6.701 | 5.721 | 7.89 |
+| raw_offset_mv | reported | mV | 12.7 | 9.783 | 9.863 | 17.82 | 20.59 |
+| cal_time_ns | ≤ 1500 | ns | 850.5 | 850.5 | 850.5 | 850.4 | 850.4 |
+| settle_ns | ≤ 200 | ns | 132.6 | 172.3 | 143.4 | 118.6 | 113.2 |
+| power_mw | ≤ 20 | mW | 16.41 | – | – | – | – |
+| pd_current_ua | ≤ 5 | uA | 0.001153 | 0.0007917 | 0.0007918 | 0.00318 | 0.00318 |
+| function_tt | ≥ 64 | dBOhm | 69.07 | – | – | – | – |
+| function | ≥ 64 | dBOhm | 69.07 | 69.94 | 66.99 | 70.29 | 67.43 |
+| model_agreement_db | ≤ 1 | dB | 0.008256 | 0.001852 | 0.0009153 | 0.001187 | 0.004325 |
+| walk_ns | reported | ns | 0.6389 | 0.6856 | 0.7957 | 0.5886 | 0.7606 |
 | logic_failures | ≤ 0 |  | 0 | – | – | – | – |
 | logic_reset_unknown | ≤ 0 |  | 0 | – | – | – | – |
 | flow_violations | ≤ 0 |  | 0 | – | – | – | – |
-| flow_setup_slack_ns | ≥ 0 | ns | 1.82 | – | – | – | – |
-| flow_hold_slack_ns | ≥ 0 | ns | 0.1501 | – | – | – | – |
+| flow_setup_slack_ns | ≥ 0 | ns | 1.825 | – | – | – | – |
+| flow_hold_slack_ns | ≥ 0 | ns | 0.1552 | – | – | – | – |
 
-Where the active loop stays below unity gain at every conducting point, the loop bench prints 180° for pm_active_deg with its largest gain beside it. The power-down current covers the analog blocks, the headers and the kit cells of the top level, but not the logic, whose supply current ngspice's d_cosim does not model. The logic's OpenROAD flow reports 1.42 µA of leakage with the kit's ff, 100 °C, 1.95 V library (the flow of the CI run of commit c21bf34), so the sum is about 1.44 µA, an estimate. model_zt_dbohm is the project's own row on the Verilog-A model's transimpedance, held at the specification's 64 dBΩ. The logic and flow rows run once (shown under tt), and the flow times its own slow and fast libraries with a 5% derate.
+Where the active loop stays below unity gain at every conducting point, the loop bench prints 180° for pm_active_deg with its largest gain beside it. The power-down current (powerdown bench) covers the analog blocks, the headers and the kit cells of the top level with codes 0 and 31 held, but not the logic, whose supply current ngspice's d_cosim does not model. The logic's OpenROAD flow reports 1.416 µA of leakage with the kit's ff, 100 °C, 1.95 V library (the flow of the same CI run), so the sum is about 1.42 µA, an estimate. model_zt_dbohm is the project's own row on the Verilog-A model's transimpedance, held at the specification's 64 dBΩ. The logic and flow rows run once (shown under tt), and the flow times its own slow and fast libraries with a 5% derate, with the recovery and removal checks of the asynchronous clears counted into the setup and hold slack.
 
-The drawn core (doc/tia_core_layout.png) measures 220.3 by 45.0 µm (9913 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, and the core's bandwidth row. The untrimmed and calibrated offsets of both ranges over 100 seeds at ss_cold_rlow and ff_hot are in doc/mismatch.md (`make mismatch` at commit fb7dea1: the calibrated worst is 8.85 mV in the low range and 9.31 mV in the high range, at ff_hot). doc/crossings.md gives every bench of the configuration, calibrate and range included, in both ranges at the six points of the specification's ranges outside the five corners (`make crossings` at commit adff4fa); the model bench was not run there. Three of the project's rows miss at those points (the high range's transimpedance at ff, 1.62 V, 85 °C with resistors low, its 1.5 mA pulse width at ss, 1.62 V, 85 °C with resistors low, and vbp's start at enable at both 85 °C, 1.62 V points with resistors high), and stay in signoff/pending; every row of the specification holds there. The datasheet, doc/datasheet.md, gives each figure with its source, the untrimmed offset, the area, the calibration procedure and the main curves.
+The drawn core (doc/tia_core_layout.png) measures 299.9 by 51.7 µm (15,504 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, the core's bandwidth row and its fault. The untrimmed and calibrated offsets of both ranges over 100 seeds at ss_cold_rlow and ff_hot are in doc/mismatch.md (`make mismatch` at commit fb7dea1, on the core before the neutraliser and the longer RF3 and RF1b, not run again since). doc/crossings.md gives every bench of the configuration but the model's, calibrate, powerdown and range included, in both ranges at the six points of the specification's ranges outside the five corners (`make crossings` at commit 0b2ef9c). Every row of the specification holds there, and every project row but the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72), which stays in signoff/pending. The datasheet, doc/datasheet.md, gives each figure with its source, the untrimmed offset, the area, the calibration procedure and the main curves.
 
 ## Use
 

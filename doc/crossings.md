@@ -5,197 +5,251 @@ signoff/tia.toml with `signoff sim` at the points of the specification's ranges 
 lock's five corners leave out, and copies signoff's verdict on each row. Nothing here gates CI.
 signoff calls a row 'on the schematic' while any block in it is, and in every run below tia_core
 is its netlist extracted from the drawn layout (capacitance only), with the other blocks on the schematic.
-It was made from commit adff4fa.
+It was made from commit 0b2ef9c.
 
 | Point | Row | Figure | Verdict of signoff sim |
 |---|---|---|---|
-| ss, 1.62 V, 85 °C, resistors and capacitors high | (run) | exit 1, 31 rows read | failed |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | zt_dbohm | 69.8776 dBOhm (at least 64) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | bw_mhz | 552.673 MHz (at least 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | noise_na | 72.0387 nA (at most 141) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_ns | 6.1881 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_off_deg | 71.998 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_on_deg | 71.998 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | zt_dbohm | 69.7035 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | bw_mhz | 771.89 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | noise_na | 73.4681 nA (at most 141) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_ns | 6.0432 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_off_deg | 70.2406 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_on_deg | 70.2406 deg (at least 45) | met on the schematic |
 | ss, 1.62 V, 85 °C, resistors and capacitors high | pm_active_deg | 180 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_buffer_deg | 64.0057 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_buffer_deg | 63.7258 deg (at least 45) | met on the schematic |
 | ss, 1.62 V, 85 °C, resistors and capacitors high | startup_ns | 165.928 ns (at most 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_mv | 88.6405 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_mv | 109.205 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_step_mv | 6.3821 mV (no limit) | measured on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | settle_ns | 167.054 ns (at most 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | power_mw | 8.144785 mW (at most 20) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pd_current_ua | 0.01668932 uA (at most 5) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | function_tt | 69.76887 dBOhm (at least 64) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | function | 69.76887 dBOhm (at least 64) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | zt_high_dbohm | 75.4826 dBOhm (at least 72) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | bw_high_mhz | 330.661 MHz (at least 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | noise_high_na | 53.4822 nA (at most 100) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_high_ns | 6.4665 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_off_high_deg | 76.7803 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_on_high_deg | 76.7803 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_active_high_deg | 180 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_high_mv | 83.3031 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_high_mv | 105.372 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | range_settle_ns | 4.498 ns (at most 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | power_high_mw | 8.081473 mW (at most 20) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | power_goal_mw | 8.144785 mW (at most 10) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbn_mv | 0.01619381 mV (at most 10) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbp_mv | 15.01719 mV (at most 10) | missed on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | (run) | exit 1, 31 rows read | failed |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | zt_dbohm | 66.8922 dBOhm (at least 64) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | bw_mhz | 617.823 MHz (at least 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | noise_na | 83.8569 nA (at most 141) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_ns | 6.2177 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_off_deg | 69.5329 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_on_deg | 69.5329 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_mv | 86.3687 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_mv | 108.207 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_step_mv | 6.27663 mV (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | settle_ns | 167.034 ns (at most 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | power_mw | 8.364284 mW (at most 20) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pd_current_ua | 0.0007917304 uA (at most 5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | function_tt | 69.51822 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | function | 69.51822 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | zt_high_dbohm | 76.0653 dBOhm (at least 72) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | bw_high_mhz | 354.977 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | noise_high_na | 55.0982 nA (at most 100) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_high_ns | 6.2866 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | zt_lit_dbohm | 69.133 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | bw_lit_mhz | 807.219 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | zt_lit_high_dbohm | 75.1901 dBOhm (at least 72) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | bw_lit_high_mhz | 392.024 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_rebound_mv | 0.0139524 mV (at most 5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_rebound_high_mv | 0.0259248 mV (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_recovery_ns | 4.4493 ns (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_recovery_high_ns | 4.5808 ns (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_off_high_deg | 73.8172 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_on_high_deg | 72.8693 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pm_active_high_deg | 147.882 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_high_mv | 87.428 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_high_mv | 115.402 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | range_settle_ns | 2.094 ns (at most 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | power_high_mw | 8.305408 mW (at most 20) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | power_goal_mw | 8.364284 mW (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbn_mv | 0.01602508 mV (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbp_mv | 0.007232249 mV (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | range_glitch_mv | 18.54956 mV (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | zt_dbohm | 66.7853 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | bw_mhz | 786.556 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | noise_na | 84.3801 nA (at most 141) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_ns | 6.035 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_off_deg | 65.1613 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_on_deg | 65.0928 deg (at least 45) | met on the schematic |
 | ss, 1.62 V, 85 °C, resistors and capacitors low | pm_active_deg | 180 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_buffer_deg | 66.4762 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_buffer_deg | 66.1802 deg (at least 45) | met on the schematic |
 | ss, 1.62 V, 85 °C, resistors and capacitors low | startup_ns | 145.923 ns (at most 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_mv | 84.3487 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_mv | 104.682 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_step_mv | 6.09776 mV (no limit) | measured on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | settle_ns | 143.073 ns (at most 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | power_mw | 8.380841 mW (at most 20) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pd_current_ua | 0.01661872 uA (at most 5) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | function_tt | 66.7901 dBOhm (at least 64) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | function | 66.7901 dBOhm (at least 64) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | zt_high_dbohm | 72.4793 dBOhm (at least 72) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | bw_high_mhz | 304.837 MHz (at least 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | noise_high_na | 60.4625 nA (at most 100) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_high_ns | 6.5523 ns (at least 3.5, at most 6.5) | missed on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_off_high_deg | 78.4192 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_on_high_deg | 78.4192 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_mv | 82.9873 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_mv | 105.007 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_step_mv | 6.06433 mV (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | settle_ns | 143.24 ns (at most 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | power_mw | 8.583006 mW (at most 20) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pd_current_ua | 0.0007917604 uA (at most 5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | function_tt | 66.66487 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | function | 66.66487 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | zt_high_dbohm | 73.1386 dBOhm (at least 72) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | bw_high_mhz | 359.219 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | noise_high_na | 60.8675 nA (at most 100) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_high_ns | 6.3363 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | zt_lit_dbohm | 66.2542 dBOhm (at least 64) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | bw_lit_mhz | 806.932 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | zt_lit_high_dbohm | 72.3365 dBOhm (at least 72) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | bw_lit_high_mhz | 395.73 MHz (at least 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_rebound_mv | 0.0188255 mV (at most 5) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_rebound_high_mv | 0 mV (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_recovery_ns | 2.1888 ns (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_recovery_high_ns | 3.3575 ns (no limit) | measured on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_off_high_deg | 73.0243 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pm_on_high_deg | 71.6376 deg (at least 45) | met on the schematic |
 | ss, 1.62 V, 85 °C, resistors and capacitors low | pm_active_high_deg | 180 deg (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_high_mv | 78.9706 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_high_mv | 100.82 mV (at least 45) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | range_settle_ns | 4.21 ns (at most 200) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | power_high_mw | 8.302468 mW (at most 20) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | power_goal_mw | 8.380841 mW (at most 10) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbn_mv | 0.01628902 mV (at most 10) | met on the schematic |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbp_mv | 9.470948 mV (at most 10) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | (run) | exit 1, 30 rows read | failed |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | zt_dbohm | 65.9911 dBOhm (at least 64) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | bw_mhz | 442.378 MHz (at least 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | noise_na | 90.0407 nA (at most 141) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_ns | 5.8064 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_off_deg | 87.7336 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_on_deg | 86.0295 deg (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_high_mv | 83.5364 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_high_mv | 111.989 mV (at least 45) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | range_settle_ns | 2.016 ns (at most 200) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | power_high_mw | 8.518208 mW (at most 20) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | power_goal_mw | 8.583006 mW (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbn_mv | 0.01624457 mV (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbp_mv | 0.007355871 mV (at most 10) | met on the schematic |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | range_glitch_mv | 12.45379 mV (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | (run) | exit 1, 40 rows read | failed |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | zt_dbohm | 66.0517 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | bw_mhz | 541.506 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | noise_na | 88.2578 nA (at most 141) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_ns | 5.6974 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_off_deg | 85.7143 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_on_deg | 84.938 deg (at least 45) | met on the schematic |
 | ff, 1.62 V, 85 °C, resistors and capacitors low | pm_active_deg | 180 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_buffer_deg | 72.7655 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_buffer_deg | 72.2935 deg (at least 45) | met on the schematic |
 | ff, 1.62 V, 85 °C, resistors and capacitors low | startup_ns | 130.119 ns (at most 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_mv | 79.8143 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_mv | 102.33 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_step_mv | 5.87562 mV (no limit) | measured on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | settle_ns | 130.195 ns (at most 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | power_mw | 14.11969 mW (at most 20) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | function_tt | 65.86946 dBOhm (at least 64) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | function | 65.86946 dBOhm (at least 64) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | zt_high_dbohm | 71.3222 dBOhm (at least 72) | missed on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | bw_high_mhz | 264.805 MHz (at least 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | noise_high_na | 65.9889 nA (at most 100) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_high_ns | 5.9134 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_off_high_deg | 89.3256 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_on_high_deg | 84.7163 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_active_high_deg | 180 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_high_mv | 71.9801 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_high_mv | 96.8987 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | range_settle_ns | 3.987 ns (at most 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | power_high_mw | 14.02314 mW (at most 20) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | power_goal_mw | 14.11969 mW (at most 10) | missed on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbn_mv | 0.01774327 mV (at most 10) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbp_mv | 7.948075 mV (at most 10) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | (run) | exit 1, 30 rows read | failed |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | zt_dbohm | 68.9111 dBOhm (at least 64) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | bw_mhz | 388.782 MHz (at least 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | noise_na | 77.6574 nA (at most 141) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_ns | 5.7795 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_off_deg | 91.1852 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_on_deg | 90.5084 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_active_deg | 180 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_buffer_deg | 72.5598 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_mv | 80.0727 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_mv | 104.059 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_step_mv | 5.93974 mV (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | settle_ns | 130.535 ns (at most 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | power_mw | 14.30512 mW (at most 20) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pd_current_ua | 0.002273481 uA (at most 5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | function_tt | 65.91838 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | function | 65.91838 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | zt_high_dbohm | 72.2206 dBOhm (at least 72) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | bw_high_mhz | 275.378 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | noise_high_na | 64.0596 nA (at most 100) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_width_high_ns | 5.7962 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | zt_lit_dbohm | 65.4684 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | bw_lit_mhz | 638.409 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | zt_lit_high_dbohm | 71.3026 dBOhm (at least 72) | missed on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | bw_lit_high_mhz | 336.781 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_rebound_mv | 0.0726142 mV (at most 5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_rebound_high_mv | 0.203345 mV (at most 10) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_recovery_ns | 3.4121 ns (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_recovery_high_ns | 4.5798 ns (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_off_high_deg | 85.1167 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_on_high_deg | 80.3736 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pm_active_high_deg | 132.758 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_up_high_mv | 78.2242 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac_span_down_high_mv | 110.067 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | range_settle_ns | 1.879 ns (at most 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | power_high_mw | 14.22019 mW (at most 20) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | power_goal_mw | 14.30512 mW (at most 10) | missed on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbn_mv | 0.01760576 mV (at most 10) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | enable_start_vbp_mv | 0.004447649 mV (at most 10) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | range_glitch_mv | 10.71453 mV (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | zt_dbohm | 68.8821 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | bw_mhz | 460.961 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | noise_na | 76.5558 nA (at most 141) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_ns | 5.6983 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_off_deg | 91.1983 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_on_deg | 91.1592 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_active_deg | 124.578 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_buffer_deg | 72.0147 deg (at least 45) | met on the schematic |
 | ff, 1.62 V, 85 °C, resistors and capacitors high | startup_ns | 148.014 ns (at most 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_mv | 82.6992 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_mv | 105.734 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_step_mv | 6.07848 mV (no limit) | measured on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | settle_ns | 151.085 ns (at most 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | power_mw | 13.9001 mW (at most 20) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | function_tt | 68.70181 dBOhm (at least 64) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | function | 68.70181 dBOhm (at least 64) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | zt_high_dbohm | 74.2242 dBOhm (at least 72) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | bw_high_mhz | 274.861 MHz (at least 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | noise_high_na | 58.4868 nA (at most 100) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_high_ns | 5.8575 ns (at least 3.5, at most 6.5) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_off_high_deg | 87.3726 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_on_high_deg | 83.6999 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_active_high_deg | 148.826 deg (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_high_mv | 74.6383 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_high_mv | 99.6139 mV (at least 45) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | range_settle_ns | 4.275 ns (at most 200) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | power_high_mw | 13.81134 mW (at most 20) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | power_goal_mw | 13.9001 mW (at most 10) | missed on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbn_mv | 0.01744426 mV (at most 10) | met on the schematic |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbp_mv | 11.00357 mV (at most 10) | missed on the schematic |
-| tt, 1.8 V, -40 °C | zt_dbohm | 69.0246 dBOhm (at least 64) | met on the schematic |
-| tt, 1.8 V, -40 °C | bw_mhz | 632.453 MHz (at least 200) | met on the schematic |
-| tt, 1.8 V, -40 °C | noise_na | 58.3203 nA (at most 141) | met on the schematic |
-| tt, 1.8 V, -40 °C | pulse_width_ns | 5.8841 ns (at least 3.5, at most 6.5) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_off_deg | 76.1303 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_on_deg | 76.1303 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_active_deg | 180 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_buffer_deg | 64.5179 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_mv | 81.9877 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_mv | 106.268 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_step_mv | 6.07277 mV (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | settle_ns | 151.533 ns (at most 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | power_mw | 14.09449 mW (at most 20) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pd_current_ua | 0.002273274 uA (at most 5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | function_tt | 68.64964 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | function | 68.64964 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | zt_high_dbohm | 75.0081 dBOhm (at least 72) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | bw_high_mhz | 273.253 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | noise_high_na | 57.4281 nA (at most 100) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_width_high_ns | 5.7759 ns (at least 3.5, at most 6.5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | zt_lit_dbohm | 68.1732 dBOhm (at least 64) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | bw_lit_mhz | 548.003 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | zt_lit_high_dbohm | 73.9212 dBOhm (at least 72) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | bw_lit_high_mhz | 335.382 MHz (at least 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_rebound_mv | 0.0289797 mV (at most 5) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_rebound_high_mv | 0.649347 mV (at most 10) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_recovery_ns | 5.969 ns (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_recovery_high_ns | 5.9012 ns (no limit) | measured on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_off_high_deg | 84.8235 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_on_high_deg | 82.4548 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pm_active_high_deg | 110.35 deg (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_up_high_mv | 80.0885 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac_span_down_high_mv | 111.53 mV (at least 45) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | range_settle_ns | 2.153 ns (at most 200) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | power_high_mw | 14.00978 mW (at most 20) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | power_goal_mw | 14.09449 mW (at most 10) | missed on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbn_mv | 0.01725821 mV (at most 10) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | enable_start_vbp_mv | 0.004553353 mV (at most 10) | met on the schematic |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | range_glitch_mv | 18.87559 mV (no limit) | measured on the schematic |
+| tt, 1.8 V, -40 °C | zt_dbohm | 69.1126 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, -40 °C | bw_mhz | 882.072 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, -40 °C | noise_na | 57.5862 nA (at most 141) | met on the schematic |
+| tt, 1.8 V, -40 °C | pulse_width_ns | 5.7349 ns (at least 3.5, at most 6.5) | met on the schematic |
+| tt, 1.8 V, -40 °C | pm_off_deg | 74.6038 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | pm_on_deg | 74.5706 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | pm_active_deg | 107.395 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | pm_buffer_deg | 63.968 deg (at least 45) | met on the schematic |
 | tt, 1.8 V, -40 °C | startup_ns | 130.547 ns (at most 200) | met on the schematic |
-| tt, 1.8 V, -40 °C | dac_span_up_mv | 70.2632 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | dac_span_down_mv | 83.5226 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | dac_step_mv | 4.96083 mV (no limit) | measured on the schematic |
-| tt, 1.8 V, -40 °C | settle_ns | 129.68 ns (at most 200) | met on the schematic |
-| tt, 1.8 V, -40 °C | power_mw | 14.25921 mW (at most 20) | met on the schematic |
-| tt, 1.8 V, -40 °C | pd_current_ua | 0.017924 uA (at most 5) | met on the schematic |
-| tt, 1.8 V, -40 °C | function_tt | 69.02086 dBOhm (at least 64) | met on the schematic |
-| tt, 1.8 V, -40 °C | function | 69.02086 dBOhm (at least 64) | met on the schematic |
-| tt, 1.8 V, -40 °C | zt_high_dbohm | 75.1517 dBOhm (at least 72) | met on the schematic |
-| tt, 1.8 V, -40 °C | bw_high_mhz | 389.561 MHz (at least 200) | met on the schematic |
-| tt, 1.8 V, -40 °C | noise_high_na | 38.2592 nA (at most 100) | met on the schematic |
-| tt, 1.8 V, -40 °C | pulse_width_high_ns | 6.0537 ns (at least 3.5, at most 6.5) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_off_high_deg | 79.4332 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_on_high_deg | 79.4332 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | pm_active_high_deg | 154.965 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | dac_span_up_high_mv | 71.1177 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | dac_span_down_high_mv | 84.3995 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, -40 °C | range_settle_ns | 3.559 ns (at most 200) | met on the schematic |
-| tt, 1.8 V, -40 °C | power_high_mw | 14.25066 mW (at most 20) | met on the schematic |
-| tt, 1.8 V, -40 °C | power_goal_mw | 14.25921 mW (at most 10) | missed on the schematic |
-| tt, 1.8 V, -40 °C | enable_start_vbn_mv | 0.00175612 mV (at most 10) | met on the schematic |
-| tt, 1.8 V, -40 °C | enable_start_vbp_mv | 2.994287 mV (at most 10) | met on the schematic |
-| tt, 1.8 V, 85 °C | zt_dbohm | 68.9837 dBOhm (at least 64) | met on the schematic |
-| tt, 1.8 V, 85 °C | bw_mhz | 466.486 MHz (at least 200) | met on the schematic |
-| tt, 1.8 V, 85 °C | noise_na | 71.4728 nA (at most 141) | met on the schematic |
-| tt, 1.8 V, 85 °C | pulse_width_ns | 5.9969 ns (at least 3.5, at most 6.5) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_off_deg | 81.7425 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_on_deg | 80.4113 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_active_deg | 180 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_buffer_deg | 67.7836 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | dac_span_up_mv | 70.8788 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | dac_span_down_mv | 84.4962 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | dac_step_mv | 5.0121 mV (no limit) | measured on the schematic |
+| tt, 1.8 V, -40 °C | settle_ns | 129.514 ns (at most 200) | met on the schematic |
+| tt, 1.8 V, -40 °C | power_mw | 14.6962 mW (at most 20) | met on the schematic |
+| tt, 1.8 V, -40 °C | pd_current_ua | 0.0002112891 uA (at most 5) | met on the schematic |
+| tt, 1.8 V, -40 °C | function_tt | 69.10619 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, -40 °C | function | 69.10619 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, -40 °C | zt_high_dbohm | 76.3079 dBOhm (at least 72) | met on the schematic |
+| tt, 1.8 V, -40 °C | bw_high_mhz | 391.159 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, -40 °C | noise_high_na | 36.5466 nA (at most 100) | met on the schematic |
+| tt, 1.8 V, -40 °C | pulse_width_high_ns | 5.8521 ns (at least 3.5, at most 6.5) | met on the schematic |
+| tt, 1.8 V, -40 °C | zt_lit_dbohm | 69.061 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, -40 °C | bw_lit_mhz | 890.35 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, -40 °C | zt_lit_high_dbohm | 76.2163 dBOhm (at least 72) | met on the schematic |
+| tt, 1.8 V, -40 °C | bw_lit_high_mhz | 400.775 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, -40 °C | pulse_rebound_mv | 0.950621 mV (at most 5) | met on the schematic |
+| tt, 1.8 V, -40 °C | pulse_rebound_high_mv | 2.63976 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, -40 °C | pulse_recovery_ns | 2.133 ns (no limit) | measured on the schematic |
+| tt, 1.8 V, -40 °C | pulse_recovery_high_ns | 2.7651 ns (no limit) | measured on the schematic |
+| tt, 1.8 V, -40 °C | pm_off_high_deg | 78.4838 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | pm_on_high_deg | 78.3457 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | pm_active_high_deg | 90.3188 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | dac_span_up_high_mv | 80.9225 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | dac_span_down_high_mv | 96.6794 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, -40 °C | range_settle_ns | 1.317 ns (at most 200) | met on the schematic |
+| tt, 1.8 V, -40 °C | power_high_mw | 14.73994 mW (at most 20) | met on the schematic |
+| tt, 1.8 V, -40 °C | power_goal_mw | 14.6962 mW (at most 10) | missed on the schematic |
+| tt, 1.8 V, -40 °C | enable_start_vbn_mv | 0.001757251 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, -40 °C | enable_start_vbp_mv | 0.0002664935 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, -40 °C | range_glitch_mv | 19.90007 mV (no limit) | measured on the schematic |
+| tt, 1.8 V, 85 °C | zt_dbohm | 68.9986 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, 85 °C | bw_mhz | 620.846 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, 85 °C | noise_na | 70.4744 nA (at most 141) | met on the schematic |
+| tt, 1.8 V, 85 °C | pulse_width_ns | 5.8339 ns (at least 3.5, at most 6.5) | met on the schematic |
+| tt, 1.8 V, 85 °C | pm_off_deg | 79.9171 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | pm_on_deg | 78.8315 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | pm_active_deg | 134.278 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | pm_buffer_deg | 67.2796 deg (at least 45) | met on the schematic |
 | tt, 1.8 V, 85 °C | startup_ns | 135.042 ns (at most 200) | met on the schematic |
-| tt, 1.8 V, 85 °C | dac_span_up_mv | 99.3142 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | dac_span_down_mv | 116.398 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | dac_step_mv | 6.95846 mV (no limit) | measured on the schematic |
-| tt, 1.8 V, 85 °C | settle_ns | 137.242 ns (at most 200) | met on the schematic |
-| tt, 1.8 V, 85 °C | power_mw | 17.32178 mW (at most 20) | met on the schematic |
-| tt, 1.8 V, 85 °C | function_tt | 68.97057 dBOhm (at least 64) | met on the schematic |
-| tt, 1.8 V, 85 °C | function | 68.97057 dBOhm (at least 64) | met on the schematic |
-| tt, 1.8 V, 85 °C | zt_high_dbohm | 74.9422 dBOhm (at least 72) | met on the schematic |
-| tt, 1.8 V, 85 °C | bw_high_mhz | 285.074 MHz (at least 200) | met on the schematic |
-| tt, 1.8 V, 85 °C | noise_high_na | 48.323 nA (at most 100) | met on the schematic |
-| tt, 1.8 V, 85 °C | pulse_width_high_ns | 6.2107 ns (at least 3.5, at most 6.5) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_off_high_deg | 82.66 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_on_high_deg | 80.8511 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | pm_active_high_deg | 180 deg (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | dac_span_up_high_mv | 97.6493 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | dac_span_down_high_mv | 116.144 mV (at least 45) | met on the schematic |
-| tt, 1.8 V, 85 °C | range_settle_ns | 4.143 ns (at most 200) | met on the schematic |
-| tt, 1.8 V, 85 °C | power_high_mw | 17.28602 mW (at most 20) | met on the schematic |
-| tt, 1.8 V, 85 °C | power_goal_mw | 17.32178 mW (at most 10) | missed on the schematic |
-| tt, 1.8 V, 85 °C | enable_start_vbn_mv | 0.01494277 mV (at most 10) | met on the schematic |
-| tt, 1.8 V, 85 °C | enable_start_vbp_mv | 9.720242 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, 85 °C | dac_span_up_mv | 98.7879 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | dac_span_down_mv | 117.519 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | dac_step_mv | 6.97764 mV (no limit) | measured on the schematic |
+| tt, 1.8 V, 85 °C | settle_ns | 137.597 ns (at most 200) | met on the schematic |
+| tt, 1.8 V, 85 °C | power_mw | 17.73604 mW (at most 20) | met on the schematic |
+| tt, 1.8 V, 85 °C | pd_current_ua | 0.001152673 uA (at most 5) | met on the schematic |
+| tt, 1.8 V, 85 °C | function_tt | 68.97768 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, 85 °C | function | 68.97768 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, 85 °C | zt_high_dbohm | 75.8839 dBOhm (at least 72) | met on the schematic |
+| tt, 1.8 V, 85 °C | bw_high_mhz | 301.06 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, 85 °C | noise_high_na | 48.2183 nA (at most 100) | met on the schematic |
+| tt, 1.8 V, 85 °C | pulse_width_high_ns | 5.9725 ns (at least 3.5, at most 6.5) | met on the schematic |
+| tt, 1.8 V, 85 °C | zt_lit_dbohm | 68.7882 dBOhm (at least 64) | met on the schematic |
+| tt, 1.8 V, 85 °C | bw_lit_mhz | 684.587 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, 85 °C | zt_lit_high_dbohm | 75.4735 dBOhm (at least 72) | met on the schematic |
+| tt, 1.8 V, 85 °C | bw_lit_high_mhz | 338.488 MHz (at least 200) | met on the schematic |
+| tt, 1.8 V, 85 °C | pulse_rebound_mv | 5.185e-05 mV (at most 5) | met on the schematic |
+| tt, 1.8 V, 85 °C | pulse_rebound_high_mv | 0 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, 85 °C | pulse_recovery_ns | 3.4032 ns (no limit) | measured on the schematic |
+| tt, 1.8 V, 85 °C | pulse_recovery_high_ns | 4.3958 ns (no limit) | measured on the schematic |
+| tt, 1.8 V, 85 °C | pm_off_high_deg | 80.9598 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | pm_on_high_deg | 78.1366 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | pm_active_high_deg | 108.467 deg (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | dac_span_up_high_mv | 106.791 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | dac_span_down_high_mv | 131.494 mV (at least 45) | met on the schematic |
+| tt, 1.8 V, 85 °C | range_settle_ns | 19.733 ns (at most 200) | met on the schematic |
+| tt, 1.8 V, 85 °C | power_high_mw | 17.73522 mW (at most 20) | met on the schematic |
+| tt, 1.8 V, 85 °C | power_goal_mw | 17.73604 mW (at most 10) | missed on the schematic |
+| tt, 1.8 V, 85 °C | enable_start_vbn_mv | 0.01476505 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, 85 °C | enable_start_vbp_mv | 0.00169761 mV (at most 10) | met on the schematic |
+| tt, 1.8 V, 85 °C | range_glitch_mv | 11.15974 mV (no limit) | measured on the schematic |
 
 ## Earlier misses, run again
 
@@ -207,116 +261,122 @@ the ramp means that the reference was within 5% of its final current before the 
 
 | Point | After the ramp (ns) | Worst start (ns) | Undershoot after 1.5 mA (mV) | Recovery to 10 mV (ns) |
 |---|---|---|---|---|
-| ss, 1.62 V, 85 °C, resistors and capacitors high | 0 | 165.93 | 27.058 | 1.8 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | 0 | 145.92 | 15.934 | 1.62 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | 0 | 130.12 | 29.26 | 1.78 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | 0 | 148.01 | 79.172 | 2.74 |
-| tt, 1.8 V, -40 °C | 17.5 | 130.55 | 0 | 2.96 |
-| tt, 1.8 V, 85 °C | 0 | 135.04 | 0 | 0.84 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | 0 | 165.93 | 139.26 | 4.08 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | 0 | 145.92 | 88.427 | 2.32 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | 0 | 130.12 | 97.574 | 3.02 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | 0 | 148.01 | 198.67 | 5.1 |
+| tt, 1.8 V, -40 °C | 17.5 | 130.55 | 150.28 | 2.06 |
+| tt, 1.8 V, 85 °C | 0 | 135.04 | 147.35 | 3.12 |
 
 ## Every figure printed
 
 | Point | Bench | Figures |
 |---|---|---|
-| ss, 1.62 V, 85 °C, resistors and capacitors high | ac | zt=69.878, core=69.565, peak=69.878, f3=5.5267e+08, zt_dbohm=69.878, bw_mhz=552.67, buffer_gain_db=0.31251, peaking_db=7e-05 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | ac gain=1 | zt=75.483, core=75.168, peak=75.483, f3=3.3066e+08, zt_dbohm=75.483, bw_mhz=330.66, buffer_gain_db=0.31491, peaking_db=0.00013 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | noise | in_rms_code0_na=69.141, in_rms_code16_na=60.309, in_rms_code31_na=72.039, in_rms_na=72.039 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | noise gain=1 | in_rms_code0_na=49.238, in_rms_code16_na=45.212, in_rms_code31_na=53.482, in_rms_na=53.482 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | loop | pm_off_deg=71.998, gain_off_1mhz_db=22.292, crossover_off_mhz=436.92, pm_on_deg=71.998, gain_on_1mhz_db=22.292, crossover_on_mhz=436.92, on_points_crossing=19, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-5.3879, crossover_active_mhz=0, pm_buffer_deg=64.006, crossover_buffer_mhz=1570.1, buffer_points_crossing=117 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | loop gain=1 | pm_off_deg=76.78, gain_off_1mhz_db=21.677, crossover_off_mhz=222.57, pm_on_deg=76.78, gain_on_1mhz_db=21.677, crossover_on_mhz=222.57, on_points_crossing=6, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-2.0763, crossover_active_mhz=0, pm_buffer_deg=63.889, crossover_buffer_mhz=1583.4, buffer_points_crossing=117 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac | vo16=0.79089, vo15=0.79754, vo17=0.78474, vo0=0.9001, vo31=0.70225, vo16_again=0.79089, span_up_mv=88.641, span_down_mv=109.2, step_mv=6.3821, step_15_16_mv=6.6429, step_16_17_mv=6.1521, return_16_mv=0, vo_16_mv=790.89 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | dac gain=1 | vo16=0.79687, vo15=0.80321, vo17=0.79101, vo0=0.90224, vo31=0.71357, vo16_again=0.79687, span_up_mv=83.303, span_down_mv=105.37, step_mv=6.0863, step_15_16_mv=6.3358, step_16_17_mv=5.8582, return_16_mv=0, vo_16_mv=796.87 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | ac | zt=69.704, core=69.389, peak=70.103, f3=7.7189e+08, zt_dbohm=69.704, bw_mhz=771.89, buffer_gain_db=0.31452, peaking_db=0.39927 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | ac gain=1 | zt=76.065, core=75.747, peak=77.013, f3=3.5498e+08, zt_dbohm=76.065, bw_mhz=354.98, buffer_gain_db=0.31877, peaking_db=0.94814 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | noise | in_rms_code0_na=68.715, in_rms_code16_na=61.209, in_rms_code31_na=73.468, in_rms_na=73.468 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | noise gain=1 | in_rms_code0_na=48.611, in_rms_code16_na=45.842, in_rms_code31_na=55.098, in_rms_na=55.098 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | loop | pm_off_deg=70.241, gain_off_1mhz_db=24.056, crossover_off_mhz=421.35, pm_on_deg=70.241, pm_on_input_ua=0, gain_on_1mhz_db=24.056, crossover_on_mhz=421.35, on_points_crossing=19, pm_active_deg=180, pm_active_input_ua=240.62, active_points_conducting=43, active_points_crossing=0, active_gain_max_db=-2.6008, crossover_active_mhz=0, pm_buffer_deg=63.726, pm_buffer_input_ua=0, crossover_buffer_mhz=1560, buffer_points_crossing=43, points_solved=43, refinement_rounds=5 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | loop gain=1 | pm_off_deg=73.817, gain_off_1mhz_db=22.99, crossover_off_mhz=180.22, pm_on_deg=72.869, pm_on_input_ua=15.625, gain_on_1mhz_db=21.044, crossover_on_mhz=179, on_points_crossing=21, pm_active_deg=147.88, pm_active_input_ua=134.38, active_points_conducting=47, active_points_crossing=9, active_gain_max_db=0.84205, crossover_active_mhz=30.064, pm_buffer_deg=63.316, pm_buffer_input_ua=0, crossover_buffer_mhz=1581.8, buffer_points_crossing=47, points_solved=47, refinement_rounds=5 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac | vo16=0.79577, vo15=0.80228, vo17=0.78974, vo0=0.90397, vo31=0.7094, vo16_again=0.79577, span_up_mv=86.369, span_down_mv=108.21, step_mv=6.2766, step_15_16_mv=6.5129, step_16_17_mv=6.0255, return_16_mv=0, vo_16_mv=795.76 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | dac gain=1 | vo16=0.80813, vo15=0.81491, vo17=0.80188, vo0=0.92353, vo31=0.7207, vo16_again=0.80813, span_up_mv=87.428, span_down_mv=115.4, step_mv=6.5429, step_15_16_mv=6.7822, step_16_17_mv=6.2529, return_16_mv=0.0002, vo_16_mv=808.13 |
 | ss, 1.62 V, 85 °C, resistors and capacitors high | startup | start_step_ns=165.93, start_toggle_ns=163.64, start_ramp_ns=0, start_ns=165.93, ibias_ua=163.19, istartup_ua=5.4015e-09, isource_unit_ua=2.0475, isink_unit_ua=2.1763 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse | base=0.79223, limited=1.2581, leading=3.2055e-07, trailing=3.2674e-07, swing_mv=465.86, width_ns=6.1881 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse gain=1 | base=0.78603, limited=1.267, leading=3.2051e-07, trailing=3.2698e-07, swing_mv=481.01, width_ns=6.4665 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_train | base=0.79223, top=0.79533..1.2589, leading=1.011e-07..4.0055e-07, trailing=1.061e-07..4.0674e-07, bottom=0.76517, alone_base=0.79223, alone_top=0.82291, behind_top=0.82317, width_1ua_ns=5.0033, width_100ua_ns=5.0781, width_500ua_ns=5.7537, width_1500ua_ns=6.1852, swing_1ua_mv=3.0983, swing_100ua_mv=268.88, swing_500ua_mv=451.01, swing_1500ua_mv=466.67, undershoot_mv=27.058, recovery_ns=1.8, echo_alone_mv=30.674, echo_behind_mv=30.935, echo_ratio=1.0085 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | enable | code_low=8.5075e-08, code_high=30.952, vbn_rest=1.6864e-08, vbp_rest=0.015019, vbn_low=1.6211e-05, vbp_low=7.2356e-06, vbn_high=9.7049e-06, vbp_high=1.5364e-06, final_low=0.67894, final_high=0.88383, earlier_low=0.6789, earlier_high=0.88383, settled_low=2.3672e-06, settled_high=4.9528e-06, active_power=0.0081448, pd_current=-1.6689e-08, start_vbn_mv=0.016194, start_vbp_mv=15.017, final_drift_mv=0.0402, settle_low_ns=167.05, settle_high_ns=152.68, settle_ns=167.05, power_mw=8.1448, pd_current_ua=0.016689 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | enable gain=1 | code_low=8.5079e-08, code_high=30.952, vbn_rest=1.6864e-08, vbp_rest=0.015019, vbn_low=9.6605e-06, vbp_low=6.6396e-06, vbn_high=1.1086e-05, vbp_high=1.946e-06, final_low=0.67671, final_high=0.87218, earlier_low=0.67667, earlier_high=0.87217, settled_low=2.3675e-06, settled_high=4.9505e-06, active_power=0.0080815, pd_current=-1.5328e-08, start_vbn_mv=0.011069, start_vbp_mv=15.017, final_drift_mv=0.0396, settle_low_ns=167.42, settle_high_ns=150.35, settle_ns=167.42, power_mw=8.0815, pd_current_ua=0.015328 |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | whole | done_time=9.1062e-07, trim=15.976, offset=0.0026971, before=0.79223, after=0.82302, base=0.79223, limited=1.2581, leading=1.2205e-06, trailing=1.2267e-06, zt_dbohm=69.769, done_ns=850.52, offset_mv=2.6971, width_ns=6.193 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse | base=0.78713, limited=1.32, leading=3.2057e-07, trailing=3.2661e-07, swing_mv=532.85, width_ns=6.0432, rebound_mv=0.013952, recovery_ns=4.4493 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse gain=1 | base=0.77431, limited=1.3294, leading=3.2053e-07, trailing=3.2682e-07, swing_mv=555.07, width_ns=6.2866, rebound_mv=0.025925, recovery_ns=4.5808 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | pulse_train | base=0.78713, top=0.79033..1.323, leading=1.0107e-07..4.0057e-07, trailing=1.0603e-07..4.0661e-07, bottom=0.64787, alone_base=0.78713, alone_top=0.81899, behind_top=0.81666, width_1ua_ns=4.9615, width_100ua_ns=4.9769, width_500ua_ns=5.5955, width_1500ua_ns=6.0393, swing_1ua_mv=3.1967, swing_100ua_mv=290.66, swing_500ua_mv=516.88, swing_1500ua_mv=535.91, undershoot_mv=139.26, recovery_ns=4.08, echo_alone_mv=31.856, echo_behind_mv=29.535, echo_ratio=0.92715 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | enable | code_low=8.5076e-08, code_high=30.951, vbn_rest=5.8231e-15, vbp_rest=4.3792e-09, vbn_low=1.6025e-05, vbp_low=7.2366e-06, vbn_high=9.7889e-06, vbp_high=1.4904e-06, final_low=0.67487, final_high=0.87643, earlier_low=0.67483, earlier_high=0.87642, settled_low=2.3671e-06, settled_high=4.9516e-06, active_power=0.0083643, start_vbn_mv=0.016025, start_vbp_mv=0.0072322, final_drift_mv=0.0375, settle_low_ns=167.03, settle_high_ns=151.51, settle_ns=167.03, power_mw=8.3643 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | enable gain=1 | code_low=8.5081e-08, code_high=30.951, vbn_rest=5.8231e-15, vbp_rest=4.3792e-09, vbn_low=9.5795e-06, vbp_low=6.6397e-06, vbn_high=1.118e-05, vbp_high=1.8985e-06, final_low=0.65456, final_high=0.86477, earlier_low=0.65452, earlier_high=0.86477, settled_low=2.371e-06, settled_high=4.951e-06, active_power=0.0083054, start_vbn_mv=0.01118, start_vbp_mv=0.0066353, final_drift_mv=0.0415, settle_low_ns=170.89, settle_high_ns=150.94, settle_ns=170.89, power_mw=8.3054 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | powerdown | current_0=-2.8294e-10, current_31=-7.9173e-10, earlier_0=-2.8294e-10, earlier_31=-9.7766e-10, pos3_0=4.4496e-09, neg3_0=1.62, pos3_31=1.62, neg3_31=3.1774e-08, pd_current_0_ua=0.00028294, pd_current_31_ua=0.00079173, pd_drift_ua=0.00018592, pd_current_ua=0.00079173 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | whole | done_time=9.1059e-07, trim=16.974, offset=0.0018131, before=0.79338, after=0.82329, base=0.79338, limited=1.3205, leading=1.2206e-06, trailing=1.2266e-06, zt_dbohm=69.518, done_ns=850.49, offset_mv=1.8131, width_ns=6.065 |
 | ss, 1.62 V, 85 °C, resistors and capacitors high | calibrate | not printed |
-| ss, 1.62 V, 85 °C, resistors and capacitors high | range | done_time=9.1056e-07, final_high=0.79211, final_low=0.79223, away_high=0.055093, away_low=0.075867, settled_high=1.0046e-06, settled_low=1.4025e-06, settle_up_ns=4.498, settle_down_ns=2.355, settle_ns=4.498, step_mv=0.1236 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | ac | zt=66.892, core=66.894, peak=66.892, f3=6.1782e+08, zt_dbohm=66.892, bw_mhz=617.82, buffer_gain_db=-0.00158, peaking_db=5e-05 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | ac gain=1 | zt=72.479, core=72.478, peak=72.479, f3=3.0484e+08, zt_dbohm=72.479, bw_mhz=304.84, buffer_gain_db=0.00082, peaking_db=0.00014 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | noise | in_rms_code0_na=78.289, in_rms_code16_na=69.08, in_rms_code31_na=83.857, in_rms_na=83.857 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | noise gain=1 | in_rms_code0_na=54.921, in_rms_code16_na=50.146, in_rms_code31_na=60.462, in_rms_na=60.462 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | loop | pm_off_deg=69.533, gain_off_1mhz_db=19.668, crossover_off_mhz=406.61, pm_on_deg=69.533, gain_on_1mhz_db=19.668, crossover_on_mhz=406.61, on_points_crossing=16, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-6.8841, crossover_active_mhz=0, pm_buffer_deg=66.476, crossover_buffer_mhz=1760.8, buffer_points_crossing=117 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | loop gain=1 | pm_off_deg=78.419, gain_off_1mhz_db=19.252, crossover_off_mhz=226.03, pm_on_deg=78.419, gain_on_1mhz_db=19.252, crossover_on_mhz=226.03, on_points_crossing=5, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-3.6423, crossover_active_mhz=0, pm_buffer_deg=66.081, crossover_buffer_mhz=1781.1, buffer_points_crossing=117 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac | vo16=0.78937, vo15=0.7957, vo17=0.78343, vo0=0.89405, vo31=0.70502, vo16_again=0.78937, span_up_mv=84.349, span_down_mv=104.68, step_mv=6.0978, step_15_16_mv=6.3262, step_16_17_mv=5.9421, return_16_mv=0, vo_16_mv=789.37 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | dac gain=1 | vo16=0.79383, vo15=0.79985, vo17=0.78818, vo0=0.89465, vo31=0.71486, vo16_again=0.79383, span_up_mv=78.971, span_down_mv=100.82, step_mv=5.7997, step_15_16_mv=6.0215, step_16_17_mv=5.6458, return_16_mv=0, vo_16_mv=793.83 |
+| ss, 1.62 V, 85 °C, resistors and capacitors high | range | done_time=9.1057e-07, final_high=0.79358, final_low=0.79338, away_high=0.0092297, away_low=0.01855, settled_low=1.4022e-06, settle_up_ns=0, settle_down_ns=2.094, settle_ns=2.094, step_mv=0.2021, range_glitch_up_mv=9.2297, range_glitch_down_mv=18.55, range_glitch_mv=18.55 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | ac | zt=66.785, core=66.785, peak=67.121, f3=7.8656e+08, zt_dbohm=66.785, bw_mhz=786.56, buffer_gain_db=0.00057, peaking_db=0.33604 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | ac gain=1 | zt=73.139, core=73.134, peak=73.468, f3=3.5922e+08, zt_dbohm=73.139, bw_mhz=359.22, buffer_gain_db=0.00495, peaking_db=0.32982 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | noise | in_rms_code0_na=76.322, in_rms_code16_na=69.236, in_rms_code31_na=84.38, in_rms_na=84.38 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | noise gain=1 | in_rms_code0_na=52.331, in_rms_code16_na=49.301, in_rms_code31_na=60.867, in_rms_na=60.867 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | loop | pm_off_deg=65.161, gain_off_1mhz_db=21.613, crossover_off_mhz=401.56, pm_on_deg=65.093, pm_on_input_ua=6.25, gain_on_1mhz_db=21.481, crossover_on_mhz=402.42, on_points_crossing=19, pm_active_deg=180, pm_active_input_ua=209.38, active_points_conducting=44, active_points_crossing=0, active_gain_max_db=-4.5677, crossover_active_mhz=0, pm_buffer_deg=66.18, pm_buffer_input_ua=0, crossover_buffer_mhz=1749.9, buffer_points_crossing=44, points_solved=44, refinement_rounds=5 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | loop gain=1 | pm_off_deg=73.024, gain_off_1mhz_db=20.84, crossover_off_mhz=193.86, pm_on_deg=71.638, pm_on_input_ua=15.625, gain_on_1mhz_db=19.294, crossover_on_mhz=193.17, on_points_crossing=20, pm_active_deg=180, pm_active_input_ua=115.62, active_points_conducting=47, active_points_crossing=0, active_gain_max_db=-0.75341, crossover_active_mhz=0, pm_buffer_deg=65.452, pm_buffer_input_ua=0, crossover_buffer_mhz=1779, buffer_points_crossing=47, points_solved=47, refinement_rounds=5 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac | vo16=0.79306, vo15=0.79931, vo17=0.78719, vo0=0.89807, vo31=0.71007, vo16_again=0.79306, span_up_mv=82.987, span_down_mv=105.01, step_mv=6.0643, step_15_16_mv=6.2514, step_16_17_mv=5.8639, return_16_mv=-0.0001, vo_16_mv=793.06 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | dac gain=1 | vo16=0.80239, vo15=0.8089, vo17=0.79632, vo0=0.91438, vo31=0.71886, vo16_again=0.80239, span_up_mv=83.536, span_down_mv=111.99, step_mv=6.3073, step_15_16_mv=6.504, step_16_17_mv=6.078, return_16_mv=0, vo_16_mv=802.39 |
 | ss, 1.62 V, 85 °C, resistors and capacitors low | startup | start_step_ns=145.92, start_toggle_ns=142.18, start_ramp_ns=0, start_ns=145.92, ibias_ua=213.1, istartup_ua=5.0439e-09, isource_unit_ua=2.6922, isink_unit_ua=2.8663 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse | base=0.79371, limited=1.1323, leading=3.2053e-07, trailing=3.2675e-07, swing_mv=338.63, width_ns=6.2177 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse gain=1 | base=0.78925, limited=1.1423, leading=3.205e-07, trailing=3.2705e-07, swing_mv=353.1, width_ns=6.5523 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_train | base=0.79371, top=0.79591..1.1332, leading=1.0107e-07..4.0053e-07, trailing=1.0607e-07..4.0675e-07, bottom=0.77777, alone_base=0.79371, alone_top=0.8155, behind_top=0.81554, width_1ua_ns=5.0018, width_100ua_ns=5.0892, width_500ua_ns=5.7733, width_1500ua_ns=6.214, swing_1ua_mv=2.2017, swing_100ua_mv=189.96, swing_500ua_mv=325.81, swing_1500ua_mv=339.53, undershoot_mv=15.934, recovery_ns=1.62, echo_alone_mv=21.797, echo_behind_mv=21.837, echo_ratio=1.0018 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | enable | code_low=8.4973e-08, code_high=30.951, vbn_rest=1.1318e-08, vbp_rest=0.0094726, vbn_low=1.63e-05, vbp_low=7.3868e-06, vbn_high=9.6659e-06, vbp_high=1.6425e-06, final_low=0.68887, final_high=0.87776, earlier_low=0.68889, earlier_high=0.87772, settled_low=2.3432e-06, settled_high=4.9331e-06, active_power=0.0083808, pd_current=-1.6619e-08, start_vbn_mv=0.016289, start_vbp_mv=9.4709, final_drift_mv=0.0369, settle_low_ns=143.07, settle_high_ns=133.03, settle_ns=143.07, power_mw=8.3808, pd_current_ua=0.016619 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | enable gain=1 | code_low=8.4971e-08, code_high=30.951, vbn_rest=1.1318e-08, vbp_rest=0.0094726, vbn_low=9.7284e-06, vbp_low=6.727e-06, vbn_high=1.1053e-05, vbp_high=2.0797e-06, final_low=0.68826, final_high=0.86799, earlier_low=0.68828, earlier_high=0.86796, settled_low=2.3433e-06, settled_high=4.9312e-06, active_power=0.0083025, pd_current=-1.5723e-08, start_vbn_mv=0.011042, start_vbp_mv=9.4705, final_drift_mv=0.0341, settle_low_ns=143.24, settle_high_ns=131.13, settle_ns=143.24, power_mw=8.3025, pd_current_ua=0.015723 |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | whole | done_time=9.1057e-07, trim=15.976, offset=0.0011957, before=0.79371, after=0.81556, base=0.79371, limited=1.1323, leading=1.2205e-06, trailing=1.2268e-06, zt_dbohm=66.79, done_ns=850.47, offset_mv=1.1957, width_ns=6.222 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse | base=0.78997, limited=1.2035, leading=3.2056e-07, trailing=3.2659e-07, swing_mv=413.49, width_ns=6.035, rebound_mv=0.018825, recovery_ns=2.1888 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse gain=1 | base=0.78063, limited=1.2166, leading=3.2053e-07, trailing=3.2686e-07, swing_mv=436, width_ns=6.3363, rebound_mv=0, recovery_ns=3.3575 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | pulse_train | base=0.78997, top=0.79228..1.2069, leading=1.0104e-07..4.0056e-07, trailing=1.0599e-07..4.0659e-07, bottom=0.70154, alone_base=0.78997, alone_top=0.81295, behind_top=0.81217, width_1ua_ns=4.9482, width_100ua_ns=4.9819, width_500ua_ns=5.5734, width_1500ua_ns=6.029, swing_1ua_mv=2.3058, swing_100ua_mv=206.07, swing_500ua_mv=392.72, swing_1500ua_mv=416.97, undershoot_mv=88.427, recovery_ns=2.32, echo_alone_mv=22.98, echo_behind_mv=22.198, echo_ratio=0.96597 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | enable | code_low=8.4966e-08, code_high=30.949, vbn_rest=5.8228e-15, vbp_rest=4.379e-09, vbn_low=1.6245e-05, vbp_low=7.3603e-06, vbn_high=9.7591e-06, vbp_high=1.5878e-06, final_low=0.68479, final_high=0.8727, earlier_low=0.68482, earlier_high=0.87267, settled_low=2.3433e-06, settled_high=4.9324e-06, active_power=0.008583, start_vbn_mv=0.016245, start_vbp_mv=0.0073559, final_drift_mv=0.0355, settle_low_ns=143.24, settle_high_ns=132.28, settle_ns=143.24, power_mw=8.583 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | enable gain=1 | code_low=8.4966e-08, code_high=30.95, vbn_rest=5.8228e-15, vbp_rest=4.379e-09, vbn_low=9.692e-06, vbp_low=6.7104e-06, vbn_high=1.1147e-05, vbp_high=2.0241e-06, final_low=0.66842, final_high=0.86398, earlier_low=0.66845, earlier_high=0.86394, settled_low=2.3466e-06, settled_high=4.9318e-06, active_power=0.0085182, start_vbn_mv=0.011147, start_vbp_mv=0.006706, final_drift_mv=0.0346, settle_low_ns=146.51, settle_high_ns=131.71, settle_ns=146.51, power_mw=8.5182 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | powerdown | current_0=-2.8294e-10, current_31=-7.9176e-10, earlier_0=-2.8294e-10, earlier_31=-9.7771e-10, pos3_0=4.4496e-09, neg3_0=1.62, pos3_31=1.62, neg3_31=3.1775e-08, pd_current_0_ua=0.00028294, pd_current_31_ua=0.00079176, pd_drift_ua=0.00018595, pd_current_ua=0.00079176 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | whole | done_time=9.1059e-07, trim=15.975, offset=0.0051283, before=0.78997, after=0.81151, base=0.78997, limited=1.2041, leading=1.2206e-06, trailing=1.2266e-06, zt_dbohm=66.665, done_ns=850.49, offset_mv=5.1283, width_ns=6.045 |
 | ss, 1.62 V, 85 °C, resistors and capacitors low | calibrate | not printed |
-| ss, 1.62 V, 85 °C, resistors and capacitors low | range | done_time=9.1063e-07, final_high=0.78925, final_low=0.79371, away_high=0.044005, away_low=0.055864, settled_high=1.0043e-06, settled_low=1.4025e-06, settle_up_ns=4.21, settle_down_ns=2.402, settle_ns=4.21, step_mv=4.4574 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | ac | zt=65.991, core=66.176, peak=65.991, f3=4.4238e+08, zt_dbohm=65.991, bw_mhz=442.38, buffer_gain_db=-0.18485, peaking_db=3e-05 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | ac gain=1 | zt=71.322, core=71.5, peak=71.322, f3=2.6481e+08, zt_dbohm=71.322, bw_mhz=264.81, buffer_gain_db=-0.17741, peaking_db=8e-05 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | noise | in_rms_code0_na=80.988, in_rms_code16_na=71.361, in_rms_code31_na=90.041, in_rms_na=90.041 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | noise gain=1 | in_rms_code0_na=55.755, in_rms_code16_na=52.246, in_rms_code31_na=65.989, in_rms_na=65.989 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | loop | pm_off_deg=87.734, gain_off_1mhz_db=16.556, crossover_off_mhz=354.63, pm_on_deg=86.029, gain_on_1mhz_db=15.438, crossover_on_mhz=384.43, on_points_crossing=48, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-3.6991, crossover_active_mhz=0, pm_buffer_deg=72.766, crossover_buffer_mhz=1964.3, buffer_points_crossing=117 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | loop gain=1 | pm_off_deg=89.326, gain_off_1mhz_db=15.624, crossover_off_mhz=187.46, pm_on_deg=84.716, gain_on_1mhz_db=12.451, crossover_on_mhz=219.52, on_points_crossing=27, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-1.1967, crossover_active_mhz=0, pm_buffer_deg=72.576, crossover_buffer_mhz=1977.3, buffer_points_crossing=117 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac | vo16=0.7656, vo15=0.77175, vo17=0.75995, vo0=0.86793, vo31=0.68578, vo16_again=0.7656, span_up_mv=79.814, span_down_mv=102.33, step_mv=5.8756, step_15_16_mv=6.1551, step_16_17_mv=5.6496, return_16_mv=0, vo_16_mv=765.6 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | dac gain=1 | vo16=0.77458, vo15=0.78027, vo17=0.76938, vo0=0.87148, vo31=0.7026, vo16_again=0.77458, span_up_mv=71.98, span_down_mv=96.899, step_mv=5.4477, step_15_16_mv=5.6897, step_16_17_mv=5.2057, return_16_mv=0, vo_16_mv=774.58 |
+| ss, 1.62 V, 85 °C, resistors and capacitors low | range | done_time=9.106e-07, final_high=0.79272, final_low=0.78997, away_high=0.0079007, away_low=0.012454, settled_low=1.4021e-06, settle_up_ns=0, settle_down_ns=2.016, settle_ns=2.016, step_mv=2.748, range_glitch_up_mv=7.9007, range_glitch_down_mv=12.454, range_glitch_mv=12.454 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | ac | zt=66.052, core=66.236, peak=66.252, f3=5.4151e+08, zt_dbohm=66.052, bw_mhz=541.51, buffer_gain_db=-0.18412, peaking_db=0.20024 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | ac gain=1 | zt=72.221, core=72.394, peak=72.474, f3=2.7538e+08, zt_dbohm=72.221, bw_mhz=275.38, buffer_gain_db=-0.1738, peaking_db=0.25383 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | noise | in_rms_code0_na=79.151, in_rms_code16_na=70.25, in_rms_code31_na=88.258, in_rms_na=88.258 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | noise gain=1 | in_rms_code0_na=52.982, in_rms_code16_na=49.878, in_rms_code31_na=64.06, in_rms_na=64.06 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | loop | pm_off_deg=85.714, gain_off_1mhz_db=18.374, crossover_off_mhz=345.92, pm_on_deg=84.938, pm_on_input_ua=37.5, gain_on_1mhz_db=17.709, crossover_on_mhz=371.41, on_points_crossing=30, pm_active_deg=180, pm_active_input_ua=350, active_points_conducting=49, active_points_crossing=0, active_gain_max_db=-1.1327, crossover_active_mhz=0, pm_buffer_deg=72.293, pm_buffer_input_ua=0, crossover_buffer_mhz=1959.8, buffer_points_crossing=49, points_solved=49, refinement_rounds=5 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | loop gain=1 | pm_off_deg=85.117, gain_off_1mhz_db=17.193, crossover_off_mhz=159.56, pm_on_deg=80.374, pm_on_input_ua=53.125, gain_on_1mhz_db=14.052, crossover_on_mhz=195.66, on_points_crossing=28, pm_active_deg=132.76, pm_active_input_ua=146.88, active_points_conducting=50, active_points_crossing=15, active_gain_max_db=1.8283, crossover_active_mhz=65.007, pm_buffer_deg=72.085, pm_buffer_input_ua=0, crossover_buffer_mhz=1978.6, buffer_points_crossing=50, points_solved=50, refinement_rounds=5 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac | vo16=0.76623, vo15=0.77243, vo17=0.76055, vo0=0.87029, vo31=0.68616, vo16_again=0.76623, span_up_mv=80.073, span_down_mv=104.06, step_mv=5.9397, step_15_16_mv=6.1997, step_16_17_mv=5.6865, return_16_mv=0, vo_16_mv=766.23 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | dac gain=1 | vo16=0.77924, vo15=0.78555, vo17=0.77348, vo0=0.8893, vo31=0.70101, vo16_again=0.77924, span_up_mv=78.224, span_down_mv=110.07, step_mv=6.0739, step_15_16_mv=6.3162, step_16_17_mv=5.762, return_16_mv=0.0001, vo_16_mv=779.24 |
 | ff, 1.62 V, 85 °C, resistors and capacitors low | startup | start_step_ns=130.12, start_toggle_ns=130.01, start_ramp_ns=0, start_ns=130.12, ibias_ua=216.99, istartup_ua=1.3857e-08, isource_unit_ua=2.7793, isink_unit_ua=3.0033 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse | base=0.77975, limited=1.1865, leading=3.2048e-07, trailing=3.2629e-07, swing_mv=406.78, width_ns=5.8064 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse gain=1 | base=0.77096, limited=1.1953, leading=3.2045e-07, trailing=3.2636e-07, swing_mv=424.3, width_ns=5.9134 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_train | base=0.77975, top=0.78174..1.1877, leading=1.0103e-07..4.0048e-07, trailing=1.0603e-07..4.0629e-07, bottom=0.75049, alone_base=0.77975, alone_top=0.79942, behind_top=0.79941, width_1ua_ns=5.0002, width_100ua_ns=4.97, width_500ua_ns=5.4051, width_1500ua_ns=5.8044, swing_1ua_mv=1.9892, swing_100ua_mv=177.75, swing_500ua_mv=380.48, swing_1500ua_mv=407.94, undershoot_mv=29.26, recovery_ns=1.78, echo_alone_mv=19.664, echo_behind_mv=19.66, echo_ratio=0.99979 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | enable | code_low=1.2348e-06, code_high=30.917, vbn_rest=7.2371e-09, vbp_rest=0.0079437, vbn_low=1.7751e-05, vbp_low=-3.1297e-06, vbn_high=1.53e-05, vbp_high=-4.3665e-06, final_low=0.6793, final_high=0.85745, earlier_low=0.67932, earlier_high=0.85741, settled_low=2.3303e-06, settled_high=4.9154e-06, active_power=0.01412, pd_current=-3.2029e-09, start_vbn_mv=0.017743, start_vbp_mv=7.9481, final_drift_mv=0.0363, settle_low_ns=130.19, settle_high_ns=115.35, settle_ns=130.19, power_mw=14.12, pd_current_ua=0.0032029 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | enable gain=1 | code_low=1.2348e-06, code_high=30.917, vbn_rest=7.2371e-09, vbp_rest=0.0079437, vbn_low=1.3097e-05, vbp_low=-2.5198e-06, vbn_high=1.6883e-05, vbp_high=-4.2912e-06, final_low=0.6758, final_high=0.84117, earlier_low=0.67582, earlier_high=0.84113, settled_low=2.3302e-06, settled_high=4.9125e-06, active_power=0.014023, pd_current=-3.4906e-09, start_vbn_mv=0.016875, start_vbp_mv=7.948, final_drift_mv=0.0321, settle_low_ns=130.11, settle_high_ns=112.43, settle_ns=130.11, power_mw=14.023, pd_current_ua=0.0034906 |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | whole | done_time=9.1056e-07, trim=15.958, offset=0.0035189, before=0.77975, after=0.79941, base=0.77975, limited=1.1865, leading=1.2205e-06, trailing=1.2263e-06, zt_dbohm=65.869, done_ns=850.46, offset_mv=3.5189, width_ns=5.808 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse | base=0.77909, limited=1.2418, leading=3.2049e-07, trailing=3.2619e-07, swing_mv=462.76, width_ns=5.6974, rebound_mv=0.072614, recovery_ns=3.4121 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse gain=1 | base=0.76635, limited=1.2517, leading=3.2046e-07, trailing=3.2626e-07, swing_mv=485.32, width_ns=5.7962, rebound_mv=0.20334, recovery_ns=4.5798 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | pulse_train | base=0.77909, top=0.78116..1.2427, leading=1.0101e-07..4.0049e-07, trailing=1.0598e-07..4.0619e-07, bottom=0.68152, alone_base=0.77909, alone_top=0.79969, behind_top=0.79901, width_1ua_ns=4.9689, width_100ua_ns=4.8877, width_500ua_ns=5.2577, width_1500ua_ns=5.6963, swing_1ua_mv=2.0686, swing_100ua_mv=192.17, swing_500ua_mv=435.77, swing_1500ua_mv=463.57, undershoot_mv=97.574, recovery_ns=3.02, echo_alone_mv=20.591, echo_behind_mv=19.914, echo_ratio=0.96712 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | enable | code_low=1.2347e-06, code_high=30.916, vbn_rest=1.1265e-14, vbp_rest=1.131e-08, vbn_low=1.7606e-05, vbp_low=-3.0907e-06, vbn_high=1.5337e-05, vbp_high=-4.4363e-06, final_low=0.67694, final_high=0.85705, earlier_low=0.67696, earlier_high=0.85702, settled_low=2.3306e-06, settled_high=4.9151e-06, active_power=0.014305, start_vbn_mv=0.017606, start_vbp_mv=0.0044476, final_drift_mv=0.0353, settle_low_ns=130.53, settle_high_ns=115.03, settle_ns=130.53, power_mw=14.305 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | enable gain=1 | code_low=1.2347e-06, code_high=30.916, vbn_rest=1.1265e-14, vbp_rest=1.131e-08, vbn_low=1.3026e-05, vbp_low=-2.4981e-06, vbn_high=1.6916e-05, vbp_high=-4.3373e-06, final_low=0.65825, final_high=0.84267, earlier_low=0.65827, earlier_high=0.84264, settled_low=2.3338e-06, settled_high=4.9137e-06, active_power=0.01422, start_vbn_mv=0.016916, start_vbp_mv=0.0043486, final_drift_mv=0.0332, settle_low_ns=133.69, settle_high_ns=113.59, settle_ns=133.69, power_mw=14.22 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | powerdown | current_0=-2.0261e-09, current_31=-2.2735e-09, earlier_0=-2.0261e-09, earlier_31=-2.5556e-09, pos3_0=6.4758e-08, neg3_0=1.62, pos3_31=1.62, neg3_31=1.547e-07, pd_current_0_ua=0.0020261, pd_current_31_ua=0.0022735, pd_drift_ua=0.00028215, pd_current_ua=0.0022735 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | whole | done_time=9.1056e-07, trim=15.958, offset=0.0043281, before=0.77909, after=0.79886, base=0.7791, limited=1.2419, leading=1.2205e-06, trailing=1.2262e-06, zt_dbohm=65.918, done_ns=850.46, offset_mv=4.3281, width_ns=5.681 |
 | ff, 1.62 V, 85 °C, resistors and capacitors low | calibrate | not printed |
-| ff, 1.62 V, 85 °C, resistors and capacitors low | range | done_time=9.1056e-07, final_high=0.7811, final_low=0.77975, away_high=0.042088, away_low=0.049226, settled_high=1.0041e-06, settled_low=1.4023e-06, settle_up_ns=3.987, settle_down_ns=2.182, settle_ns=3.987, step_mv=1.3439 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | ac | zt=68.911, core=68.869, peak=68.911, f3=3.8878e+08, zt_dbohm=68.911, bw_mhz=388.78, buffer_gain_db=0.04254, peaking_db=3e-05 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | ac gain=1 | zt=74.224, core=74.173, peak=74.224, f3=2.7486e+08, zt_dbohm=74.224, bw_mhz=274.86, buffer_gain_db=0.05159, peaking_db=4e-05 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | noise | in_rms_code0_na=70.394, in_rms_code16_na=62.663, in_rms_code31_na=77.657, in_rms_na=77.657 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | noise gain=1 | in_rms_code0_na=49.619, in_rms_code16_na=47.259, in_rms_code31_na=58.487, in_rms_na=58.487 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | loop | pm_off_deg=91.185, gain_off_1mhz_db=18.757, crossover_off_mhz=368.91, pm_on_deg=90.508, gain_on_1mhz_db=18.15, crossover_on_mhz=393.25, on_points_crossing=67, pm_active_deg=180, active_points_conducting=117, active_points_crossing=0, active_gain_max_db=-1.1901, crossover_active_mhz=0, pm_buffer_deg=72.56, crossover_buffer_mhz=1706.3, buffer_points_crossing=117 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | loop gain=1 | pm_off_deg=87.373, gain_off_1mhz_db=17.602, crossover_off_mhz=183.2, pm_on_deg=83.7, gain_on_1mhz_db=13.658, crossover_on_mhz=211.99, on_points_crossing=48, pm_active_deg=148.83, active_points_conducting=117, active_points_crossing=29, active_gain_max_db=0.8152, crossover_active_mhz=46.149, pm_buffer_deg=72.393, crossover_buffer_mhz=1713.3, buffer_points_crossing=117 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac | vo16=0.76839, vo15=0.77475, vo17=0.76259, vo0=0.87412, vo31=0.68569, vo16_again=0.76839, span_up_mv=82.699, span_down_mv=105.73, step_mv=6.0785, step_15_16_mv=6.3558, step_16_17_mv=5.7976, return_16_mv=0, vo_16_mv=768.39 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | dac gain=1 | vo16=0.78006, vo15=0.78592, vo17=0.77473, vo0=0.87968, vo31=0.70542, vo16_again=0.78006, span_up_mv=74.638, span_down_mv=99.614, step_mv=5.621, step_15_16_mv=5.861, step_16_17_mv=5.3313, return_16_mv=-0.0001, vo_16_mv=780.06 |
+| ff, 1.62 V, 85 °C, resistors and capacitors low | range | done_time=9.1058e-07, final_high=0.78306, final_low=0.77909, away_high=0.0093472, away_low=0.010715, settled_low=1.402e-06, settle_up_ns=0, settle_down_ns=1.879, settle_ns=1.879, step_mv=3.9645, range_glitch_up_mv=9.3472, range_glitch_down_mv=10.715, range_glitch_mv=10.715 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | ac | zt=68.882, core=68.838, peak=69.312, f3=4.6096e+08, zt_dbohm=68.882, bw_mhz=460.96, buffer_gain_db=0.04391, peaking_db=0.43021 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | ac gain=1 | zt=75.008, core=74.952, peak=75.832, f3=2.7325e+08, zt_dbohm=75.008, bw_mhz=273.25, buffer_gain_db=0.05608, peaking_db=0.82431 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | noise | in_rms_code0_na=69.481, in_rms_code16_na=62.085, in_rms_code31_na=76.556, in_rms_na=76.556 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | noise gain=1 | in_rms_code0_na=48.098, in_rms_code16_na=45.99, in_rms_code31_na=57.428, in_rms_na=57.428 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | loop | pm_off_deg=91.198, gain_off_1mhz_db=20.536, crossover_off_mhz=347.45, pm_on_deg=91.159, pm_on_input_ua=9.375, gain_on_1mhz_db=20.333, crossover_on_mhz=356.56, on_points_crossing=32, pm_active_deg=124.58, pm_active_input_ua=459.38, active_points_conducting=46, active_points_crossing=20, active_gain_max_db=3.2489, crossover_active_mhz=59.161, pm_buffer_deg=72.015, pm_buffer_input_ua=0, crossover_buffer_mhz=1706, buffer_points_crossing=46, points_solved=46, refinement_rounds=5 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | loop gain=1 | pm_off_deg=84.823, gain_off_1mhz_db=19.113, crossover_off_mhz=146.28, pm_on_deg=82.455, pm_on_input_ua=40.625, gain_on_1mhz_db=16.015, crossover_on_mhz=170.41, on_points_crossing=33, pm_active_deg=110.35, pm_active_input_ua=284.38, active_points_conducting=50, active_points_crossing=22, active_gain_max_db=4.9909, crossover_active_mhz=80.478, pm_buffer_deg=71.939, pm_buffer_input_ua=0, crossover_buffer_mhz=1715.7, buffer_points_crossing=50, points_solved=50, refinement_rounds=5 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac | vo16=0.77007, vo15=0.77641, vo17=0.7643, vo0=0.87634, vo31=0.68808, vo16_again=0.77007, span_up_mv=81.988, span_down_mv=106.27, step_mv=6.0728, step_15_16_mv=6.336, step_16_17_mv=5.7751, return_16_mv=0.0001, vo_16_mv=770.07 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | dac gain=1 | vo16=0.78688, vo15=0.7933, vo17=0.78105, vo0=0.89841, vo31=0.70679, vo16_again=0.78688, span_up_mv=80.088, span_down_mv=111.53, step_mv=6.1812, step_15_16_mv=6.4204, step_16_17_mv=5.8234, return_16_mv=0.0002, vo_16_mv=786.88 |
 | ff, 1.62 V, 85 °C, resistors and capacitors high | startup | start_step_ns=147.12, start_toggle_ns=148.01, start_ramp_ns=0, start_ns=148.01, ibias_ua=164.28, istartup_ua=1.5257e-08, isource_unit_ua=2.0913, isink_unit_ua=2.268 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse | base=0.77715, limited=1.2792, leading=3.2049e-07, trailing=3.2627e-07, swing_mv=502.01, width_ns=5.7795 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse gain=1 | base=0.76542, limited=1.2849, leading=3.2045e-07, trailing=3.2631e-07, swing_mv=519.51, width_ns=5.8575 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_train | base=0.77715, top=0.77994..1.2813, leading=1.0107e-07..4.0049e-07, trailing=1.0607e-07..4.0627e-07, bottom=0.69798, alone_base=0.77715, alone_top=0.80477, behind_top=0.80455, width_1ua_ns=4.999, width_100ua_ns=4.9508, width_500ua_ns=5.385, width_1500ua_ns=5.7774, swing_1ua_mv=2.7882, swing_100ua_mv=247.06, swing_500ua_mv=485.71, swing_1500ua_mv=504.13, undershoot_mv=79.172, recovery_ns=2.74, echo_alone_mv=27.615, echo_behind_mv=27.393, echo_ratio=0.99194 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | enable | code_low=1.2349e-06, code_high=30.918, vbn_rest=9.6801e-09, vbp_rest=0.010999, vbn_low=1.7454e-05, vbp_low=-3.1324e-06, vbn_high=1.5157e-05, vbp_high=-4.4555e-06, final_low=0.67071, final_high=0.85974, earlier_low=0.67063, earlier_high=0.85971, settled_low=2.3512e-06, settled_high=4.9299e-06, active_power=0.0139, pd_current=-3.221e-09, start_vbn_mv=0.017444, start_vbp_mv=11.004, final_drift_mv=0.0726, settle_low_ns=151.09, settle_high_ns=129.77, settle_ns=151.09, power_mw=13.9, pd_current_ua=0.003221 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | enable gain=1 | code_low=1.2349e-06, code_high=30.918, vbn_rest=9.6801e-09, vbp_rest=0.010999, vbn_low=1.2835e-05, vbp_low=-2.5379e-06, vbn_high=1.6761e-05, vbp_high=-4.3987e-06, final_low=0.6651, final_high=0.84013, earlier_low=0.66503, earlier_high=0.84011, settled_low=2.3509e-06, settled_high=4.9265e-06, active_power=0.013811, pd_current=-3.3964e-09, start_vbn_mv=0.016751, start_vbp_mv=11.004, final_drift_mv=0.0699, settle_low_ns=150.75, settle_high_ns=126.38, settle_ns=150.75, power_mw=13.811, pd_current_ua=0.0033964 |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | whole | done_time=9.1055e-07, trim=16.956, offset=0.00050845, before=0.78298, after=0.81021, base=0.78298, limited=1.2792, leading=1.2205e-06, trailing=1.2263e-06, zt_dbohm=68.702, done_ns=850.45, offset_mv=0.50845, width_ns=5.781 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse | base=0.77543, limited=1.3113, leading=3.2049e-07, trailing=3.2619e-07, swing_mv=535.91, width_ns=5.6983, rebound_mv=0.02898, recovery_ns=5.969 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse gain=1 | base=0.75852, limited=1.3178, leading=3.2046e-07, trailing=3.2624e-07, swing_mv=559.27, width_ns=5.7759, rebound_mv=0.64935, recovery_ns=5.9012 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | pulse_train | base=0.77543, top=0.77835..1.3117, leading=1.0107e-07..4.0049e-07, trailing=1.0602e-07..4.0619e-07, bottom=0.57675, alone_base=0.77543, alone_top=0.80452, behind_top=0.80149, width_1ua_ns=4.9566, width_100ua_ns=4.8655, width_500ua_ns=5.2659, width_1500ua_ns=5.6984, swing_1ua_mv=2.9241, swing_100ua_mv=267.64, swing_500ua_mv=521.54, swing_1500ua_mv=536.32, undershoot_mv=198.67, recovery_ns=5.1, echo_alone_mv=29.096, echo_behind_mv=26.062, echo_ratio=0.89574 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | enable | code_low=1.2349e-06, code_high=30.917, vbn_rest=1.1352e-14, vbp_rest=1.134e-08, vbn_low=1.7258e-05, vbp_low=-3.0852e-06, vbn_high=1.5211e-05, vbp_high=-4.542e-06, final_low=0.66843, final_high=0.85733, earlier_low=0.66836, earlier_high=0.85731, settled_low=2.3516e-06, settled_high=4.9295e-06, active_power=0.014094, start_vbn_mv=0.017258, start_vbp_mv=0.0045534, final_drift_mv=0.0702, settle_low_ns=151.53, settle_high_ns=129.36, settle_ns=151.53, power_mw=14.094 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | enable gain=1 | code_low=1.2349e-06, code_high=30.917, vbn_rest=1.1295e-14, vbp_rest=1.134e-08, vbn_low=1.2749e-05, vbp_low=-2.5131e-06, vbn_high=1.6815e-05, vbp_high=-4.4651e-06, final_low=0.64619, final_high=0.83874, earlier_low=0.64612, earlier_high=0.83871, settled_low=2.355e-06, settled_high=4.9278e-06, active_power=0.01401, start_vbn_mv=0.016815, start_vbp_mv=0.0044764, final_drift_mv=0.0761, settle_low_ns=154.92, settle_high_ns=127.71, settle_ns=154.92, power_mw=14.01 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | powerdown | current_0=-2.0261e-09, current_31=-2.2733e-09, earlier_0=-2.0261e-09, earlier_31=-2.5552e-09, pos3_0=6.4758e-08, neg3_0=1.62, pos3_31=1.62, neg3_31=1.547e-07, pd_current_0_ua=0.0020261, pd_current_31_ua=0.0022733, pd_drift_ua=0.00028196, pd_current_ua=0.0022733 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | whole | done_time=9.1055e-07, trim=16.955, offset=0.0023864, before=0.78123, after=0.8083, base=0.78123, limited=1.3114, leading=1.2205e-06, trailing=1.2262e-06, zt_dbohm=68.65, done_ns=850.45, offset_mv=2.3864, width_ns=5.686 |
 | ff, 1.62 V, 85 °C, resistors and capacitors high | calibrate | not printed |
-| ff, 1.62 V, 85 °C, resistors and capacitors high | range | done_time=9.1053e-07, final_high=0.78135, final_low=0.78298, away_high=0.051485, away_low=0.060402, settled_high=1.0044e-06, settled_low=1.4024e-06, settle_up_ns=4.275, settle_down_ns=2.279, settle_ns=4.275, step_mv=1.6293 |
-| tt, 1.8 V, -40 °C | ac | zt=69.025, core=68.632, peak=69.025, f3=6.3245e+08, zt_dbohm=69.025, bw_mhz=632.45, buffer_gain_db=0.39214, peaking_db=6e-05 |
-| tt, 1.8 V, -40 °C | ac gain=1 | zt=75.152, core=74.759, peak=75.152, f3=3.8956e+08, zt_dbohm=75.152, bw_mhz=389.56, buffer_gain_db=0.3924, peaking_db=0.00013 |
-| tt, 1.8 V, -40 °C | noise | in_rms_code0_na=58.32, in_rms_code16_na=45.519, in_rms_code31_na=52.703, in_rms_na=58.32 |
-| tt, 1.8 V, -40 °C | noise gain=1 | in_rms_code0_na=38.259, in_rms_code16_na=31.136, in_rms_code31_na=35.563, in_rms_na=38.259 |
-| tt, 1.8 V, -40 °C | loop | pm_off_deg=76.13, gain_off_1mhz_db=24.789, crossover_off_mhz=687.28, pm_on_deg=76.13, gain_on_1mhz_db=24.789, crossover_on_mhz=687.28, on_points_crossing=50, pm_active_deg=180, active_points_conducting=113, active_points_crossing=0, active_gain_max_db=-1.9978, crossover_active_mhz=0, pm_buffer_deg=64.518, crossover_buffer_mhz=2138.2, buffer_points_crossing=117 |
-| tt, 1.8 V, -40 °C | loop gain=1 | pm_off_deg=79.433, gain_off_1mhz_db=24.741, crossover_off_mhz=316.26, pm_on_deg=79.433, gain_on_1mhz_db=24.741, crossover_on_mhz=316.26, on_points_crossing=24, pm_active_deg=154.97, active_points_conducting=115, active_points_crossing=10, active_gain_max_db=0.46667, crossover_active_mhz=46.923, pm_buffer_deg=64.703, crossover_buffer_mhz=2144.1, buffer_points_crossing=117 |
-| tt, 1.8 V, -40 °C | dac | vo16=0.81346, vo15=0.81866, vo17=0.80876, vo0=0.89698, vo31=0.74319, vo16_again=0.81346, span_up_mv=70.263, span_down_mv=83.523, step_mv=4.9608, step_15_16_mv=5.2081, step_16_17_mv=4.6965, return_16_mv=0, vo_16_mv=813.46 |
-| tt, 1.8 V, -40 °C | dac gain=1 | vo16=0.81362, vo15=0.81889, vo17=0.80887, vo0=0.89802, vo31=0.7425, vo16_again=0.81362, span_up_mv=71.118, span_down_mv=84.4, step_mv=5.0167, step_15_16_mv=5.2718, step_16_17_mv=4.7545, return_16_mv=0, vo_16_mv=813.62 |
+| ff, 1.62 V, 85 °C, resistors and capacitors high | range | done_time=9.1055e-07, final_high=0.78153, final_low=0.78123, away_high=0.0073796, away_low=0.018876, settled_low=1.4023e-06, settle_up_ns=0, settle_down_ns=2.153, settle_ns=2.153, step_mv=0.2968, range_glitch_up_mv=7.3796, range_glitch_down_mv=18.876, range_glitch_mv=18.876 |
+| tt, 1.8 V, -40 °C | ac | zt=69.113, core=68.721, peak=69.113, f3=8.8207e+08, zt_dbohm=69.113, bw_mhz=882.07, buffer_gain_db=0.39212, peaking_db=2e-05 |
+| tt, 1.8 V, -40 °C | ac gain=1 | zt=76.308, core=75.915, peak=76.308, f3=3.9116e+08, zt_dbohm=76.308, bw_mhz=391.16, buffer_gain_db=0.39246, peaking_db=2e-05 |
+| tt, 1.8 V, -40 °C | noise | in_rms_code0_na=57.586, in_rms_code16_na=44.655, in_rms_code31_na=52.05, in_rms_na=57.586 |
+| tt, 1.8 V, -40 °C | noise gain=1 | in_rms_code0_na=36.547, in_rms_code16_na=29.134, in_rms_code31_na=34.04, in_rms_na=36.547 |
+| tt, 1.8 V, -40 °C | loop | pm_off_deg=74.604, gain_off_1mhz_db=26.957, crossover_off_mhz=680.05, pm_on_deg=74.571, pm_on_input_ua=3.125, gain_on_1mhz_db=26.974, crossover_on_mhz=682.24, on_points_crossing=29, pm_active_deg=107.39, pm_active_input_ua=437.5, active_points_conducting=37, active_points_crossing=17, active_gain_max_db=5.235, crossover_active_mhz=114.39, pm_buffer_deg=63.968, pm_buffer_input_ua=3.125, crossover_buffer_mhz=2128.1, buffer_points_crossing=45, points_solved=45, refinement_rounds=5 |
+| tt, 1.8 V, -40 °C | loop gain=1 | pm_off_deg=78.484, gain_off_1mhz_db=26.833, crossover_off_mhz=262.51, pm_on_deg=78.346, pm_on_input_ua=12.5, gain_on_1mhz_db=26.669, crossover_on_mhz=264.43, on_points_crossing=27, pm_active_deg=90.319, pm_active_input_ua=250, active_points_conducting=38, active_points_crossing=17, active_gain_max_db=7.4516, crossover_active_mhz=151.26, pm_buffer_deg=64.244, pm_buffer_input_ua=0, crossover_buffer_mhz=2142.3, buffer_points_crossing=46, points_solved=46, refinement_rounds=5 |
+| tt, 1.8 V, -40 °C | dac | vo16=0.81325, vo15=0.81851, vo17=0.8085, vo0=0.89774, vo31=0.74237, vo16_again=0.81325, span_up_mv=70.879, span_down_mv=84.496, step_mv=5.0121, step_15_16_mv=5.2617, step_16_17_mv=4.7437, return_16_mv=0.0002, vo_16_mv=813.25 |
+| tt, 1.8 V, -40 °C | dac gain=1 | vo16=0.81372, vo15=0.81974, vo17=0.80829, vo0=0.9104, vo31=0.7328, vo16_again=0.81372, span_up_mv=80.922, span_down_mv=96.679, step_mv=5.7291, step_15_16_mv=6.0233, step_16_17_mv=5.4303, return_16_mv=-0.0001, vo_16_mv=813.72 |
 | tt, 1.8 V, -40 °C | startup | start_step_ns=130.55, start_toggle_ns=128.41, start_ramp_ns=17.5, start_ns=130.55, ibias_ua=143.93, istartup_ua=5.3996e-16, isource_unit_ua=1.7381, isink_unit_ua=1.8947 |
-| tt, 1.8 V, -40 °C | pulse | base=0.84119, limited=1.4764, leading=3.2045e-07, trailing=3.2633e-07, swing_mv=635.18, width_ns=5.8841 |
-| tt, 1.8 V, -40 °C | pulse gain=1 | base=0.84102, limited=1.4826, leading=3.2042e-07, trailing=3.2647e-07, swing_mv=641.59, width_ns=6.0537 |
-| tt, 1.8 V, -40 °C | pulse_train | base=0.84119, top=0.844..1.4767, leading=1.0095e-07..4.0045e-07, trailing=1.0595e-07..4.0633e-07, bottom=0.84119, alone_base=0.84119, alone_top=0.86931, behind_top=0.87004, width_1ua_ns=5.0021, width_100ua_ns=5.0418, width_500ua_ns=5.4929, width_1500ua_ns=5.8824, swing_1ua_mv=2.8142, swing_100ua_mv=273.94, swing_500ua_mv=625.63, swing_1500ua_mv=635.51, undershoot_mv=0, recovery_ns=2.96, echo_alone_mv=28.124, echo_behind_mv=28.85, echo_ratio=1.0258 |
-| tt, 1.8 V, -40 °C | enable | code_low=6.3925e-08, code_high=30.932, vbn_rest=1.5538e-11, vbp_rest=0.002994, vbn_low=1.7354e-06, vbp_low=-2.5703e-07, vbn_high=1.7561e-06, vbp_high=5.1593e-09, final_low=0.75388, final_high=0.91464, earlier_low=0.75384, earlier_high=0.91466, settled_low=2.3298e-06, settled_high=4.9203e-06, active_power=0.014259, pd_current=-1.7924e-08, start_vbn_mv=0.0017561, start_vbp_mv=2.9943, final_drift_mv=0.0409, settle_low_ns=129.68, settle_high_ns=120.18, settle_ns=129.68, power_mw=14.259, pd_current_ua=0.017924 |
-| tt, 1.8 V, -40 °C | enable gain=1 | code_low=6.3925e-08, code_high=30.932, vbn_rest=1.5538e-11, vbp_rest=0.002994, vbn_low=1.7284e-06, vbp_low=-2.0251e-07, vbn_high=1.7634e-06, vbp_high=3.3444e-08, final_low=0.75278, final_high=0.91536, earlier_low=0.75274, earlier_high=0.91538, settled_low=2.3309e-06, settled_high=4.9208e-06, active_power=0.014251, pd_current=-8.1564e-09, start_vbn_mv=0.0017634, start_vbp_mv=2.9942, final_drift_mv=0.0415, settle_low_ns=130.76, settle_high_ns=120.66, settle_ns=130.76, power_mw=14.251, pd_current_ua=0.0081564 |
-| tt, 1.8 V, -40 °C | whole | done_time=9.1055e-07, trim=14.968, offset=0.00047425, before=0.83574, after=0.86399, base=0.83574, limited=1.4764, leading=1.2204e-06, trailing=1.2263e-06, zt_dbohm=69.021, done_ns=850.45, offset_mv=0.47425, width_ns=5.884 |
+| tt, 1.8 V, -40 °C | pulse | base=0.84133, limited=1.5147, leading=3.2045e-07, trailing=3.2619e-07, swing_mv=673.37, width_ns=5.7349, rebound_mv=0.95062, recovery_ns=2.133 |
+| tt, 1.8 V, -40 °C | pulse gain=1 | base=0.84084, limited=1.5201, leading=3.2042e-07, trailing=3.2627e-07, swing_mv=679.26, width_ns=5.8521, rebound_mv=2.6398, recovery_ns=2.7651 |
+| tt, 1.8 V, -40 °C | pulse_train | base=0.84133, top=0.84418..1.5157, leading=1.0091e-07..4.0045e-07, trailing=1.0591e-07..4.0619e-07, bottom=0.69105, alone_base=0.84133, alone_top=0.86983, behind_top=0.87021, width_1ua_ns=5.0005, width_100ua_ns=5.0134, width_500ua_ns=5.343, width_1500ua_ns=5.7347, swing_1ua_mv=2.8525, swing_100ua_mv=279.58, swing_500ua_mv=665.15, swing_1500ua_mv=674.35, undershoot_mv=150.28, recovery_ns=2.06, echo_alone_mv=28.498, echo_behind_mv=28.878, echo_ratio=1.0133 |
+| tt, 1.8 V, -40 °C | enable | code_low=6.3904e-08, code_high=30.93, vbn_rest=7.321e-18, vbp_rest=1.4107e-09, vbn_low=1.7322e-06, vbp_low=-2.6508e-07, vbn_high=1.7573e-06, vbp_high=8.5521e-09, final_low=0.753, final_high=0.91543, earlier_low=0.75296, earlier_high=0.91544, settled_low=2.3296e-06, settled_high=4.9198e-06, active_power=0.014696, start_vbn_mv=0.0017573, start_vbp_mv=0.00026649, final_drift_mv=0.0387, settle_low_ns=129.51, settle_high_ns=119.69, settle_ns=129.51, power_mw=14.696 |
+| tt, 1.8 V, -40 °C | enable gain=1 | code_low=6.3906e-08, code_high=30.929, vbn_rest=7.321e-18, vbp_rest=1.4107e-09, vbn_low=1.7268e-06, vbp_low=-2.0156e-07, vbn_high=1.7653e-06, vbp_high=3.071e-08, final_low=0.73977, final_high=0.92543, earlier_low=0.73972, earlier_high=0.92545, settled_low=2.3337e-06, settled_high=4.9228e-06, active_power=0.01474, start_vbn_mv=0.0017653, start_vbp_mv=0.00020297, final_drift_mv=0.0446, settle_low_ns=133.62, settle_high_ns=122.66, settle_ns=133.62, power_mw=14.74 |
+| tt, 1.8 V, -40 °C | powerdown | current_0=-1.665e-10, current_31=-2.1129e-10, earlier_0=-1.6649e-10, earlier_31=-2.1486e-10, pos3_0=3.7487e-09, neg3_0=1.8, pos3_31=1.8, neg3_31=5.8169e-09, pd_current_0_ua=0.0001665, pd_current_31_ua=0.00021129, pd_drift_ua=3.5663e-06, pd_current_ua=0.00021129 |
+| tt, 1.8 V, -40 °C | whole | done_time=9.1056e-07, trim=14.967, offset=0.00062944, before=0.83583, after=0.86436, base=0.83583, limited=1.5148, leading=1.2205e-06, trailing=1.2262e-06, zt_dbohm=69.106, done_ns=850.46, offset_mv=0.62944, width_ns=5.734 |
 | tt, 1.8 V, -40 °C | calibrate | not printed |
-| tt, 1.8 V, -40 °C | range | done_time=9.1056e-07, final_high=0.8355, final_low=0.83574, away_high=0.058368, away_low=0.10621, settled_high=1.0037e-06, settled_low=1.4022e-06, settle_up_ns=3.559, settle_down_ns=2.055, settle_ns=3.559, step_mv=0.2397 |
-| tt, 1.8 V, 85 °C | ac | zt=68.984, core=68.787, peak=68.984, f3=4.6649e+08, zt_dbohm=68.984, bw_mhz=466.49, buffer_gain_db=0.19655, peaking_db=8e-05 |
-| tt, 1.8 V, 85 °C | ac gain=1 | zt=74.942, core=74.745, peak=74.942, f3=2.8507e+08, zt_dbohm=74.942, bw_mhz=285.07, buffer_gain_db=0.19762, peaking_db=0.00018 |
-| tt, 1.8 V, 85 °C | noise | in_rms_code0_na=71.473, in_rms_code16_na=58.191, in_rms_code31_na=68.003, in_rms_na=71.473 |
-| tt, 1.8 V, 85 °C | noise gain=1 | in_rms_code0_na=48.323, in_rms_code16_na=41.181, in_rms_code31_na=47.947, in_rms_na=48.323 |
-| tt, 1.8 V, 85 °C | loop | pm_off_deg=81.743, gain_off_1mhz_db=21.891, crossover_off_mhz=477.34, pm_on_deg=80.411, gain_on_1mhz_db=21.642, crossover_on_mhz=505.06, on_points_crossing=36, pm_active_deg=180, active_points_conducting=116, active_points_crossing=0, active_gain_max_db=-4.2681, crossover_active_mhz=0, pm_buffer_deg=67.784, crossover_buffer_mhz=1900.4, buffer_points_crossing=117 |
-| tt, 1.8 V, 85 °C | loop gain=1 | pm_off_deg=82.66, gain_off_1mhz_db=21.562, crossover_off_mhz=233.62, pm_on_deg=80.851, gain_on_1mhz_db=20.875, crossover_on_mhz=247.64, on_points_crossing=15, pm_active_deg=180, active_points_conducting=116, active_points_crossing=0, active_gain_max_db=-1.6395, crossover_active_mhz=0, pm_buffer_deg=67.851, crossover_buffer_mhz=1907.6, buffer_points_crossing=117 |
-| tt, 1.8 V, 85 °C | dac | vo16=0.82952, vo15=0.83676, vo17=0.82282, vo0=0.94592, vo31=0.73021, vo16_again=0.82952, span_up_mv=99.314, span_down_mv=116.4, step_mv=6.9585, step_15_16_mv=7.2409, step_16_17_mv=6.7038, return_16_mv=0, vo_16_mv=829.52 |
-| tt, 1.8 V, 85 °C | dac gain=1 | vo16=0.83174, vo15=0.83893, vo17=0.82509, vo0=0.94788, vo31=0.73409, vo16_again=0.83174, span_up_mv=97.649, span_down_mv=116.14, step_mv=6.8966, step_15_16_mv=7.1918, step_16_17_mv=6.652, return_16_mv=0, vo_16_mv=831.74 |
+| tt, 1.8 V, -40 °C | range | done_time=9.1053e-07, final_high=0.83454, final_low=0.83583, away_high=0.012153, away_low=0.0199, settled_high=1.0011e-06, settled_low=1.4014e-06, settle_up_ns=1.012, settle_down_ns=1.317, settle_ns=1.317, step_mv=1.2906, range_glitch_up_mv=12.153, range_glitch_down_mv=19.9, range_glitch_mv=19.9 |
+| tt, 1.8 V, 85 °C | ac | zt=68.999, core=68.801, peak=69, f3=6.2085e+08, zt_dbohm=68.999, bw_mhz=620.85, buffer_gain_db=0.19714, peaking_db=0.00103 |
+| tt, 1.8 V, 85 °C | ac gain=1 | zt=75.884, core=75.685, peak=75.932, f3=3.0106e+08, zt_dbohm=75.884, bw_mhz=301.06, buffer_gain_db=0.19919, peaking_db=0.04841 |
+| tt, 1.8 V, 85 °C | noise | in_rms_code0_na=70.474, in_rms_code16_na=57.861, in_rms_code31_na=68.529, in_rms_na=70.474 |
+| tt, 1.8 V, 85 °C | noise gain=1 | in_rms_code0_na=46.593, in_rms_code16_na=40.037, in_rms_code31_na=48.218, in_rms_na=48.218 |
+| tt, 1.8 V, 85 °C | loop | pm_off_deg=79.917, gain_off_1mhz_db=23.846, crossover_off_mhz=477.85, pm_on_deg=78.832, pm_on_input_ua=43.75, gain_on_1mhz_db=23.512, crossover_on_mhz=506.19, on_points_crossing=30, pm_active_deg=134.28, pm_active_input_ua=362.5, active_points_conducting=50, active_points_crossing=12, active_gain_max_db=1.9073, crossover_active_mhz=52.808, pm_buffer_deg=67.28, pm_buffer_input_ua=0, crossover_buffer_mhz=1893.5, buffer_points_crossing=50, points_solved=50, refinement_rounds=5 |
+| tt, 1.8 V, 85 °C | loop gain=1 | pm_off_deg=80.96, gain_off_1mhz_db=23.198, crossover_off_mhz=197.03, pm_on_deg=78.137, pm_on_input_ua=56.25, gain_on_1mhz_db=18.172, crossover_on_mhz=201.18, on_points_crossing=27, pm_active_deg=108.47, pm_active_input_ua=209.38, active_points_conducting=50, active_points_crossing=13, active_gain_max_db=4.3756, crossover_active_mhz=88.33, pm_buffer_deg=67.356, pm_buffer_input_ua=0, crossover_buffer_mhz=1907.5, buffer_points_crossing=50, points_solved=50, refinement_rounds=5 |
+| tt, 1.8 V, 85 °C | dac | vo16=0.8307, vo15=0.83795, vo17=0.82398, vo0=0.94822, vo31=0.73191, vo16_again=0.8307, span_up_mv=98.788, span_down_mv=117.52, step_mv=6.9776, step_15_16_mv=7.2559, step_16_17_mv=6.7116, return_16_mv=-0.0001, vo_16_mv=830.7 |
+| tt, 1.8 V, 85 °C | dac gain=1 | vo16=0.83558, vo15=0.84361, vo17=0.82818, vo0=0.96708, vo31=0.72879, vo16_again=0.83558, span_up_mv=106.79, span_down_mv=131.49, step_mv=7.6866, step_15_16_mv=8.0227, step_16_17_mv=7.404, return_16_mv=-0.0001, vo_16_mv=835.58 |
 | tt, 1.8 V, 85 °C | startup | start_step_ns=134.64, start_toggle_ns=135.04, start_ramp_ns=0, start_ns=135.04, ibias_ua=192.56, istartup_ua=1.0019e-08, isource_unit_ua=2.4393, isink_unit_ua=2.598 |
-| tt, 1.8 V, 85 °C | pulse | base=0.84763, limited=1.3847, leading=3.2048e-07, trailing=3.2647e-07, swing_mv=537.08, width_ns=5.9969 |
-| tt, 1.8 V, 85 °C | pulse gain=1 | base=0.84536, limited=1.3921, leading=3.2044e-07, trailing=3.2665e-07, swing_mv=546.75, width_ns=6.2107 |
-| tt, 1.8 V, 85 °C | pulse_train | base=0.84763, top=0.85042..1.3849, leading=1.0103e-07..4.0048e-07, trailing=1.0603e-07..4.0647e-07, bottom=0.84763, alone_base=0.84763, alone_top=0.8755, behind_top=0.87661, width_1ua_ns=5.0035, width_100ua_ns=5.0315, width_500ua_ns=5.5993, width_1500ua_ns=5.9959, swing_1ua_mv=2.7943, swing_100ua_mv=260.7, swing_500ua_mv=523.41, swing_1500ua_mv=537.27, undershoot_mv=0, recovery_ns=0.84, echo_alone_mv=27.875, echo_behind_mv=28.985, echo_ratio=1.0398 |
-| tt, 1.8 V, 85 °C | enable | code_low=1.426e-07, code_high=30.917, vbn_rest=8.9859e-09, vbp_rest=0.009719, vbn_low=1.4952e-05, vbp_low=1.6865e-06, vbn_high=9.2772e-06, vbp_high=-1.245e-06, final_low=0.72853, final_high=0.94877, earlier_low=0.72852, earlier_high=0.94878, settled_low=2.3373e-06, settled_high=4.9237e-06, active_power=0.017322, pd_current=-2.8083e-09, start_vbn_mv=0.014943, start_vbp_mv=9.7202, final_drift_mv=0.0118, settle_low_ns=137.24, settle_high_ns=123.6, settle_ns=137.24, power_mw=17.322, pd_current_ua=0.0028083 |
-| tt, 1.8 V, 85 °C | enable gain=1 | code_low=1.4259e-07, code_high=30.917, vbn_rest=8.9859e-09, vbp_rest=0.009719, vbn_low=9.1165e-06, vbp_low=9.4116e-07, vbn_high=1.0832e-05, vbp_high=-1.9418e-06, final_low=0.72652, final_high=0.94484, earlier_low=0.7265, earlier_high=0.94485, settled_low=2.3383e-06, settled_high=4.9231e-06, active_power=0.017286, pd_current=-2.3457e-09, start_vbn_mv=0.010823, start_vbp_mv=9.7209, final_drift_mv=0.0112, settle_low_ns=138.24, settle_high_ns=123.04, settle_ns=138.24, power_mw=17.286, pd_current_ua=0.0023457 |
-| tt, 1.8 V, 85 °C | whole | done_time=9.1058e-07, trim=14.961, offset=0.0022615, before=0.84022, after=0.86831, base=0.84022, limited=1.3847, leading=1.2205e-06, trailing=1.2265e-06, zt_dbohm=68.971, done_ns=850.48, offset_mv=2.2615, width_ns=5.998 |
+| tt, 1.8 V, 85 °C | pulse | base=0.84635, limited=1.4296, leading=3.2048e-07, trailing=3.2632e-07, swing_mv=583.28, width_ns=5.8339, rebound_mv=5.185e-05, recovery_ns=3.4032 |
+| tt, 1.8 V, 85 °C | pulse gain=1 | base=0.84135, limited=1.4374, leading=3.2045e-07, trailing=3.2642e-07, swing_mv=596.09, width_ns=5.9725, rebound_mv=0, recovery_ns=4.3958 |
+| tt, 1.8 V, 85 °C | pulse_train | base=0.84635, top=0.84918..1.4315, leading=1.0099e-07..4.0048e-07, trailing=1.0599e-07..4.0632e-07, bottom=0.699, alone_base=0.84635, alone_top=0.87458, behind_top=0.8742, width_1ua_ns=4.9969, width_100ua_ns=4.9733, width_500ua_ns=5.4031, width_1500ua_ns=5.8331, swing_1ua_mv=2.828, swing_100ua_mv=271.8, swing_500ua_mv=568.7, swing_1500ua_mv=585.2, undershoot_mv=147.35, recovery_ns=3.12, echo_alone_mv=28.227, echo_behind_mv=27.856, echo_ratio=0.98685 |
+| tt, 1.8 V, 85 °C | enable | code_low=1.4256e-07, code_high=30.915, vbn_rest=6.4099e-15, vbp_rest=6.2087e-09, vbn_low=1.4765e-05, vbp_low=1.7038e-06, vbn_high=9.322e-06, vbp_high=-1.2903e-06, final_low=0.72611, final_high=0.94697, earlier_low=0.72609, earlier_high=0.94698, settled_low=2.3377e-06, settled_high=4.9232e-06, active_power=0.017736, start_vbn_mv=0.014765, start_vbp_mv=0.0016976, final_drift_mv=0.0131, settle_low_ns=137.6, settle_high_ns=123.09, settle_ns=137.6, power_mw=17.736 |
+| tt, 1.8 V, 85 °C | enable gain=1 | code_low=1.4257e-07, code_high=30.915, vbn_rest=6.4099e-15, vbp_rest=6.2087e-09, vbn_low=9.0295e-06, vbp_low=9.6064e-07, vbn_high=1.0891e-05, vbp_high=-1.9822e-06, final_low=0.70681, final_high=0.95013, earlier_low=0.7068, earlier_high=0.95014, settled_low=2.342e-06, settled_high=4.9248e-06, active_power=0.017735, start_vbn_mv=0.010891, start_vbp_mv=0.0019884, final_drift_mv=0.0141, settle_low_ns=141.92, settle_high_ns=124.67, settle_ns=141.92, power_mw=17.735 |
+| tt, 1.8 V, 85 °C | powerdown | current_0=-5.8396e-10, current_31=-1.1527e-09, earlier_0=-5.8396e-10, earlier_31=-1.417e-09, pos3_0=8.3482e-09, neg3_0=1.8, pos3_31=1.8, neg3_31=5.2968e-08, pd_current_0_ua=0.00058396, pd_current_31_ua=0.0011527, pd_drift_ua=0.0002643, pd_current_ua=0.0011527 |
+| tt, 1.8 V, 85 °C | whole | done_time=9.1055e-07, trim=14.96, offset=0.0037883, before=0.83893, after=0.86704, base=0.83893, limited=1.4296, leading=1.2205e-06, trailing=1.2263e-06, zt_dbohm=68.978, done_ns=850.45, offset_mv=3.7883, width_ns=5.832 |
 | tt, 1.8 V, 85 °C | calibrate | not printed |
-| tt, 1.8 V, 85 °C | range | done_time=9.1055e-07, final_high=0.838, final_low=0.84022, away_high=0.067185, away_low=0.080456, settled_high=1.0042e-06, settled_low=1.4023e-06, settle_up_ns=4.143, settle_down_ns=2.231, settle_ns=4.143, step_mv=2.2201 |
+| tt, 1.8 V, 85 °C | range | done_time=9.1055e-07, final_high=0.84135, final_low=0.83893, away_high=0.01034, away_low=0.01116, settled_high=1.0198e-06, settled_low=1.4012e-06, settle_up_ns=19.733, settle_down_ns=1.145, settle_ns=19.733, step_mv=2.4227, range_glitch_up_mv=10.34, range_glitch_down_mv=11.16, range_glitch_mv=11.16 |
