@@ -110,7 +110,7 @@ Rows from the logic's benches and its flow are run once, at the place of tt in t
 
 ![Transimpedance against frequency at the five corners, in both ranges](plots/transimpedance.png)
 
-In the low range the transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. In the high range RF1b (3.85 kΩ at tt, as the model bench reads its extracted device) is in series with RF1a (2.93 kΩ), and the transimpedance is 7 dB higher with less than half the bandwidth. Both are lowest at ss_cold_rlow, where the poly resistors are at their low corner. The high range's bandwidth is least at ff_hot, where the open switch's midpoint and RF1b's capacitances set the upper poles (about 150 to 210 fF on the midpoint and 76 fF across RF1b, as the model bench fits them at tt). That coupling across RF1b is the switch's own drain and source metal. Designed capacitance added across RF1b lowered the high range's bandwidth in scratch runs, so none is added, and bw_high_mhz on the extracted core guards it. The range switch is a transmission gate of 110 µm nfet and 220 µm pfet across RF1b, with its drive inverters on the core's supply. Simulated alone, it measures 69.6 Ω at ss_cold and ss_cold_rlow, 17.7 Ω at tt and 8.5 to 11.8 Ω at the ff corners (`switch_on_ohm`). In the low range it makes up 0.3 to 2.7% of RF1 (`switch_share_pct`). In an earlier run on the schematic switch, at ss, -40 °C and 1.60 to 1.62 V, it was 65 to 83 Ω with the midpoint at 0.78 V and up to 129 Ω at 0.85 V. These figures are from the model bench in the CI run of commit 0b2ef9c. The plots of this datasheet were made by `make plots` (tools/datasheet_plots.py). It runs each bench's own deck through `signoff sim`, with tia_core extracted from its layout, and this plot comes from the ac bench at each corner with gain low (solid) and high (dashed). PLOTS_COMMIT
+In the low range the transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. In the high range RF1b (3.85 kΩ at tt, as the model bench reads its extracted device) is in series with RF1a (2.93 kΩ), and the transimpedance is 7 dB higher with less than half the bandwidth. Both are lowest at ss_cold_rlow, where the poly resistors are at their low corner. The high range's bandwidth is least at ff_hot, where the open switch's midpoint and RF1b's capacitances set the upper poles (about 150 to 210 fF on the midpoint and 76 fF across RF1b, as the model bench fits them at tt). That coupling across RF1b is the switch's own drain and source metal. Designed capacitance added across RF1b lowered the high range's bandwidth in scratch runs, so none is added, and bw_high_mhz on the extracted core guards it. The range switch is a transmission gate of 110 µm nfet and 220 µm pfet across RF1b, with its drive inverters on the core's supply. Simulated alone, it measures 69.6 Ω at ss_cold and ss_cold_rlow, 17.7 Ω at tt and 8.5 to 11.8 Ω at the ff corners (`switch_on_ohm`). In the low range it makes up 0.3 to 2.7% of RF1 (`switch_share_pct`). In an earlier run on the schematic switch, at ss, -40 °C and 1.60 to 1.62 V, it was 65 to 83 Ω with the midpoint at 0.78 V and up to 129 Ω at 0.85 V. These figures are from the model bench in the CI run of commit 0b2ef9c. The plots of this datasheet were made by `make plots` (tools/datasheet_plots.py). It runs each bench's own deck through `signoff sim`, with tia_core extracted from its layout, and this plot comes from the ac bench at each corner with gain low (solid) and high (dashed). The plots and the core's picture were made by `make plots` on the design of commit 0b2ef9c, which later commits change only in the pulse bench's handling of a pulse too late for its window and in documents.
 
 ## Large signals and walk
 
