@@ -28,15 +28,14 @@ xtop x x x vg vg vout vo vrep clk en cal_req gain trim4 trim3 trim2 trim1 trim0 
 
 .option method=gear
 .save v(vo) v(vrep) v(done) v(supply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+* ngspice's trtol of 1 for the logic's bridges is kept: at 7 the last decision of a
+* search flipped in 2 of 50 seeds against the 0.2 ns step
 .tran 0.1n 1230n 0 5n
 
 * the request is made while disabled, so both codes stay 16 until the first
 * search starts about 20 cycles after enable. done rises after both searches,
 * near 900 ns, and each range's offset is taken well after it.
 .control
-* ngspice cuts trtol from 7 to 1 where a deck has XSPICE devices, the logic's bridges here,
-* which holds the analog to needlessly short steps; 7 is set back
-set xtrtol=7
 run
 let difference = v(vo) - v(vrep)
 let code = (16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(supply)

@@ -67,7 +67,6 @@ let crossed_active_at = vector(points) * 0
 let crossed_buffer_at = vector(points) * 0
 let counted_at = vector(points) * 0
 let gain_on_at = vector(points) * 0
-let gain_buffer_at = vector(points) * 0
 let cross_on_at = vector(points) * 0
 let cross_active_at = vector(points) * 0
 let cross_buffer_at = vector(points) * 0
@@ -207,7 +206,6 @@ while waiting > 0
           end
         end
         if $probe = 3
-          let gain_buffer_at[index] = tdb[0]
           let cross_buffer_at[index] = crossing_mhz
           let crossed_buffer_at[index] = count gt 0
           if count > 0
