@@ -718,7 +718,7 @@ top, which is not built yet.
        worst point, with one current injection for the two probes at x;
        the decks with the logic take a largest step of 5 ns; pd_current_ua
        has its own short bench.
-     - time of .ci/run (README, Use); tests/test_loop_bench.py
+     - time of .ci/run (README, Use): 138 min of CPU at commit 6c92a74, still over the 65 min of R78 (signoff/pending); tests/test_loop_bench.py
    * - R67
      - serious
      - enable_start_vbp_mv took its power-down reference with 80 µA flowing

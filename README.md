@@ -93,7 +93,7 @@ The tests (pytest of the project's own tools and bench measurements, the Icarus 
 
     bash tools/setup.sh && make check
 
-CI runs `.ci/run`, which does exactly that. A whole run took 51 min 24 s of wall time on 8 cores for commit c21bf34, with SIGNOFF PASS for both core and tia (41 gated rows at their corners and 7 planted faults caught in tia; DRC, LVS, extraction, the core's row and its fault in core). Of that, tia's rows took 42 min (2519 s) and its faults 8 min (481 s). That is nearly five times the 10 min 37 s of the last whole run before the high range (commit ec84df5): the rows' ngspice runs took 17,682 s of CPU time in all, most of it in the calibrate bench (50 runs, 5473 s, each now running both searches), the enable bench (11 runs, 4374 s, with its longer second window) and the loop bench (10 runs, 4052 s, of which ff_cold_rhigh took 839 s in the low range and 812 s in the high range, so that one run sets the end of the row stage). The run stays within CI's 120 minutes; making the loop bench's margin search cheaper is open.
+CI runs `.ci/run`, which does exactly that. The last whole run, on a clean clone of commit 6c92a74 with an empty HOME and nothing else running, took 27 min 56 s of wall time on 8 cores and 138 min 8 s of CPU time (user, from `time`), with SIGNOFF PASS for both core and tia (49 of 49 spec items and 8 of 8 planted faults in tia, of which the rows took 1094 s and the faults 444 s of wall time; DRC, LVS, extraction, the core's row and its fault in core) and pytest 239 passed. Its figures are the same, row for row, as those of the run of commit 0b2ef9c from which the tables above were written; that earlier run failed only on a planted fault, whose unclamped pulse outran the pulse bench's window. The CPU time is over the 65 min that this project set itself for a two-core machine, so it stays in signoff/pending. The calibrate bench (50 runs) takes the largest share, then the loop bench, the pulse bench and its two faults, and the range bench. After that run the calibrate bench went back to ngspice's tighter timestep tolerance for the logic's bridges (commit 0babe20), which costs some CPU time; that change was compared with the 0.2 ns step in all 50 runs but not through a whole CI run.
 
 | Target | What it runs |
 |---|---|
