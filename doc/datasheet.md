@@ -34,7 +34,7 @@ nought-echo is the receiver front end of a short-range LiDAR chip, hard IP on SK
 | Load on vout | | 200 | | fF |
 | Calibration clock | | 50 | | MHz |
 
-Every transimpedance and bandwidth row holds with a steady input up to the operating maximum of its range, which the ac bench shows at the five corners (rows zt_lit_dbohm and bw_lit_mhz at 20 µA, zt_lit_high_dbohm and bw_lit_high_mhz at 10 µA). A steady input turns the clamp on a little, and the active loop multiplies its conductance at the input, so the transimpedance falls as the average input grows. Outside the five corners, at ff, 1.62 V, 85 °C with resistors low, the high range holds 72 dBΩ only with the input dark (72.22 dBΩ, and 71.30 dBΩ at 10 µA, `make crossings` at commit 0b2ef9c), which stays open in signoff/pending. The absolute maximum average input is 100 µA, in either range and with en high or low. The core's contacts, vias and tracks are sized for it at ff_hot (Layout). A steady input during calibration shifts vo by its current times the transimpedance, and the search trims that shift into the code, so calibration should run with the input dark or its average below 2 µA. Beyond about 10 µA in the high range and 20 µA in the low range the shift exceeds what the trim span leaves after the worst raw offset, and the search ends at a rail code.
+Every transimpedance and bandwidth row holds with a steady input up to the operating maximum of its range, which the ac bench shows at the five corners (rows zt_lit_dbohm and bw_lit_mhz at 20 µA, zt_lit_high_dbohm and bw_lit_high_mhz at 10 µA). A steady input turns the clamp on a little, and the active loop multiplies its conductance at the input, so the transimpedance falls as the average input grows. Outside the five corners, at ff, 1.62 V, 85 °C with resistors low, the high range holds 72 dBΩ only with the input dark (72.22 dBΩ, and 71.30 dBΩ at 10 µA, `make crossings` at commit 0b2ef9c), which stays open in signoff/pending. The absolute maximum average input is 100 µA, in either range and with en high or low. The core's contacts, vias and tracks are sized for it at ff_hot (Layout). A steady input during calibration shifts vo by its current times the transimpedance, and the search trims that shift into the code, so calibration should run with the input dark or its average below 2 µA. Beyond about 10 µA in the high range and 20 µA in the low range the shift exceeds what the trim span leaves after the worst raw offset, and the search ends at a rail code. These two currents are estimates from the spans, raw offsets and transimpedances of the CI run of commit 0b2ef9c, not from a calibrate run with a steady input, and the 2 µA figure is a recommendation with margin below them.
 
 While en is low the amplifier is unpowered, and a steady input has no path but the junctions at x. With 80 µA into x, x settles at 0.43 to 0.73 V and the core's header side of the supply (vdda) at 0.15 to 0.19 V, with no measurable supply current (a power-down run at tt, ff_hot and ss_cold of the design of commit 0b2ef9c, not kept as a bench). The input recovers its working level with the next enable.
 
@@ -110,7 +110,7 @@ Rows from the logic's benches and its flow are run once, at the place of tt in t
 
 ![Transimpedance against frequency at the five corners, in both ranges](plots/transimpedance.png)
 
-In the low range the transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. In the high range RF1b (3.85 kΩ at tt, as the model bench reads its extracted device) is in series with RF1a (2.93 kΩ), and the transimpedance is 7 dB higher with less than half the bandwidth. Both are lowest at ss_cold_rlow, where the poly resistors are at their low corner. The high range's bandwidth is least at ff_hot, where the open switch's midpoint and RF1b's capacitances set the upper poles (about 150 to 210 fF on the midpoint and 76 fF across RF1b, as the model bench fits them at tt). That coupling across RF1b is the switch's own drain and source metal. Designed capacitance added across RF1b lowered the high range's bandwidth in scratch runs, so none is added, and bw_high_mhz on the extracted core guards it. The range switch is a transmission gate of 110 µm nfet and 220 µm pfet across RF1b, with its drive inverters on the core's supply. Simulated alone, it measures 69.6 Ω at ss_cold and ss_cold_rlow, 17.7 Ω at tt and 8.5 to 11.8 Ω at the ff corners (`switch_on_ohm`). In the low range it makes up 0.3 to 2.7% of RF1 (`switch_share_pct`). In an earlier run on the schematic switch, at ss, -40 °C and 1.60 to 1.62 V, it was 65 to 83 Ω with the midpoint at 0.78 V and up to 129 Ω at 0.85 V. These figures are from the model bench in the CI run of commit 0b2ef9c. The plots of this datasheet were made by `make plots` (tools/datasheet_plots.py). It runs each bench's own deck through `signoff sim`, with tia_core extracted from its layout, and this plot comes from the ac bench at each corner with gain low (solid) and high (dashed). The plots and the core's picture were made by `make plots` on the design of commit 0b2ef9c, which later commits change only in the pulse bench's handling of a pulse too late for its window and in documents.
+In the low range the transimpedance is flat to beyond 100 MHz at every corner and falls through 64 dBΩ near 1 GHz. In the high range RF1b (3.85 kΩ at tt, as the model bench reads its extracted device) is in series with RF1a (2.93 kΩ), and the transimpedance is 7 dB higher with less than half the bandwidth. Both are lowest at ss_cold_rlow, where the poly resistors are at their low corner. The high range's bandwidth is least at ff_hot, where the open switch's midpoint and RF1b's capacitances set the upper poles (about 150 to 210 fF on the midpoint and 76 fF across RF1b, as the model bench fits them at tt). That coupling across RF1b is the switch's own drain and source metal. Designed capacitance added across RF1b lowered the high range's bandwidth in scratch runs, so none is added, and bw_high_mhz on the extracted core guards it. The range switch is a transmission gate of 110 µm nfet and 220 µm pfet across RF1b, with its drive inverters on the core's supply. Simulated alone, it measures 69.6 Ω at ss_cold and ss_cold_rlow, 17.7 Ω at tt and 8.5 to 11.8 Ω at the ff corners (`switch_on_ohm`). In the low range it makes up 0.3 to 2.7% of RF1 (`switch_share_pct`). The design review's own runs of the switch at ss, -40 °C and 1.60 to 1.62 V found 65 to 83 Ω with the midpoint at 0.78 V and up to 129 Ω at 0.85 V. These figures are from the model bench in the CI run of commit 0b2ef9c. The plots of this datasheet were made by `make plots` (tools/datasheet_plots.py). It runs each bench's own deck through `signoff sim`, with tia_core extracted from its layout, and this plot comes from the ac bench at each corner with gain low (solid) and high (dashed). The plots and the core's picture were made by `make plots` on the design of commit 0b2ef9c, which later commits change only in the pulse bench's handling of a pulse too late for its window and in documents.
 
 ## Large signals and walk
 
