@@ -829,6 +829,27 @@ top, which is not built yet.
        signoff/pending).
      - none yet
 
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R80
+     - serious
+     - A code held while the supply or temperature moves exceeds 15 mV, and
+       the crossings text claimed every point outside the corners.
+     - The README and datasheet ask for a new request after either moves,
+       and name the six points run.
+     - README (ports, results); datasheet (operating range, performance,
+       calibration procedure)
+
 Departures from the plan
 ------------------------
 

@@ -81,7 +81,7 @@ Every row is simulated with tia_core extracted from its drawn layout (capacitanc
 
 Where the active loop stays below unity gain at every conducting point, the loop bench prints 180° for pm_active_deg with its largest gain beside it. The power-down current (powerdown bench) covers the analog blocks, the headers and the kit cells of the top level with codes 0 and 31 held, but not the logic, whose supply current ngspice's d_cosim does not model. The logic's OpenROAD flow reports 1.416 µA of leakage with the kit's ff, 100 °C, 1.95 V library (the flow of the same CI run), so the sum is about 1.42 µA, an estimate. model_zt_dbohm is the project's own row on the Verilog-A model's transimpedance, held at the specification's 64 dBΩ. The logic and flow rows run once (shown under tt), and the flow times its own slow and fast libraries with a 5% derate, with the recovery and removal checks of the asynchronous clears counted into the setup and hold slack.
 
-The drawn core (doc/tia_core_layout.png) measures 299.9 by 51.7 µm (15,504 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, the core's bandwidth row and its fault. The untrimmed and calibrated offsets of both ranges over 100 seeds at ss_cold_rlow and ff_hot are in doc/mismatch.md (`make mismatch` at commit fb7dea1, on the core before the neutraliser and the longer RF3 and RF1b, not run again since). doc/crossings.md gives every bench of the configuration but the model's, calibrate, powerdown and range included, in both ranges at the six points of the specification's ranges outside the five corners (`make crossings` at commit 0b2ef9c). Every row of the specification holds there, and every project row but the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72), which stays in signoff/pending. The datasheet, doc/datasheet.md, gives each figure with its source, the untrimmed offset, the area, the calibration procedure and the main curves.
+The drawn core (doc/tia_core_layout.png) measures 299.9 by 51.7 µm (15,504 µm²) and passes its own configuration, signoff/core.toml: zero DRC errors, an LVS match, the core's bandwidth row and its fault. The untrimmed and calibrated offsets of both ranges over 100 seeds at ss_cold_rlow and ff_hot are in doc/mismatch.md (`make mismatch` at commit fb7dea1, on the core before the neutraliser and the longer RF3 and RF1b, not run again since). doc/crossings.md gives every bench of the configuration but the model's, calibrate, powerdown and range included, in both ranges at six points outside the five corners (`make crossings` at commit 0b2ef9c): ss and ff at 1.62 V and 85 °C with either resistor corner, and tt at -40 and 85 °C. At these six points every row of the specification holds, and so does every project row but the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72), which stays in signoff/pending. The other points of the ranges are not run by `make crossings`. In runs at some of them, not kept in the project, the high range failed its own 1.5 mA pulse row at ss and 1.98 V with resistors low, and its transimpedance with 10 µA at tt, 1.62 V, 85 °C with resistors low. The datasheet, doc/datasheet.md, gives each figure with its source, the untrimmed offset, the area, the calibration procedure and the main curves.
 
 ## Use
 
@@ -127,7 +127,7 @@ CI runs `.ci/run`, which does exactly that. The last whole run, on a clean clone
 | done | output | High once the searches of both ranges have finished, until the next request |
 | vdd, vss | supply | 1.62 V to 1.98 V, -40 °C to 85 °C |
 
-cal_req must be asserted once after power-up. Until then trim and done are undefined.
+cal_req must be asserted after power-up, and again after the supply or the temperature has moved. Until the first request trim and done are undefined.
 
 ## Sign-off
 

@@ -34,7 +34,7 @@ nought-echo is the receiver front end of a short-range LiDAR chip, hard IP on SK
 | Load on vout | | 200 | | fF |
 | Calibration clock | | 50 | | MHz |
 
-Every transimpedance and bandwidth row holds with a steady input up to the operating maximum of its range, which the ac bench shows at the five corners (rows zt_lit_dbohm and bw_lit_mhz at 20 µA, zt_lit_high_dbohm and bw_lit_high_mhz at 10 µA). A steady input turns the clamp on a little, and the active loop multiplies its conductance at the input, so the transimpedance falls as the average input grows. Outside the five corners, at ff, 1.62 V, 85 °C with resistors low, the high range holds 72 dBΩ only with the input dark (72.22 dBΩ, and 71.30 dBΩ at 10 µA, `make crossings` at commit 0b2ef9c), which stays open in signoff/pending. The absolute maximum average input is 100 µA, in either range and with en high or low. The core's contacts, vias and tracks are sized for it at ff_hot (Layout). A steady input during calibration shifts vo by its current times the transimpedance, and the search trims that shift into the code, so calibration should run with the input dark or its average below 2 µA. Beyond about 10 µA in the high range and 20 µA in the low range the shift exceeds what the trim span leaves after the worst raw offset, and the search ends at a rail code. These two currents are estimates from the spans, raw offsets and transimpedances of the CI run of commit 0b2ef9c, not from a calibrate run with a steady input, and the 2 µA figure is a recommendation with margin below them.
+Every transimpedance and bandwidth row holds with a steady input up to the operating maximum of its range, which the ac bench shows at the five corners (rows zt_lit_dbohm and bw_lit_mhz at 20 µA, zt_lit_high_dbohm and bw_lit_high_mhz at 10 µA). A steady input turns the clamp on a little, and the active loop multiplies its conductance at the input, so the transimpedance falls as the average input grows. Outside the five corners, at ff, 1.62 V, 85 °C with resistors low, the high range holds 72 dBΩ only with the input dark (72.22 dBΩ, and 71.30 dBΩ at 10 µA, `make crossings` at commit 0b2ef9c), which stays open in signoff/pending. With 10 µA it also fell below 72 dBΩ at tt, 1.62 V, 85 °C with resistors low, in a run not kept in the project, at a point that `make crossings` does not run. The absolute maximum average input is 100 µA, in either range and with en high or low. The core's contacts, vias and tracks are sized for it at ff_hot (Layout). A steady input during calibration shifts vo by its current times the transimpedance, and the search trims that shift into the code, so calibration should run with the input dark or its average below 2 µA. Beyond about 10 µA in the high range and 20 µA in the low range the shift exceeds what the trim span leaves after the worst raw offset, and the search ends at a rail code. These two currents are estimates from the spans, raw offsets and transimpedances of the CI run of commit 0b2ef9c, not from a calibrate run with a steady input, and the 2 µA figure is a recommendation with margin below them.
 
 While en is low the amplifier is unpowered, and a steady input has no path but the junctions at x. With 80 µA into x, x settles at 0.43 to 0.73 V and the core's header side of the supply (vdda) at 0.15 to 0.19 V, with no measurable supply current (a power-down run at tt, ff_hot and ss_cold of the design of commit 0b2ef9c, not kept as a bench). The input recovers its working level with the next enable.
 
@@ -104,7 +104,7 @@ Every row of the specification holds at the five corners of process, supply and 
 | flow_setup_slack_ns | ≥ 0 | ns | 1.825 | tt | routed logic, OpenSTA |
 | flow_hold_slack_ns | ≥ 0 | ns | 0.1552 | tt | routed logic, OpenSTA |
 
-Rows from the logic's benches and its flow are run once, at the place of tt in the table. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate and reports the worse, with the recovery and removal checks of the asynchronous clears counted in. The calibration rows draw 10 fixed mismatch seeds at each corner. pd_current_ua is taken at 85 °C at every corner. raw_offset_mv, dac_step_mv, walk_ns, the recovery times and range_glitch_mv are reported and have no limit. At the six points of the supply, temperature and resistor ranges outside these corners (doc/crossings.md, `make crossings` at commit 0b2ef9c, every bench but the model's, in both ranges, calibration, power-down and recovery included) every row of the specification holds, and so does every project row but one: the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72 dBΩ), which stays in signoff/pending. The high range's transimpedance with the input dark (72.22 dBΩ there), its 1.5 mA pulse at ss, 1.62 V, 85 °C with resistors low (6.34 ns) and vbp's start at enable (at most 0.007 mV) are met at those points, where the previous core missed them. power_goal_mw, a stretch row, misses at every point.
+Rows from the logic's benches and its flow are run once, at the place of tt in the table. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate and reports the worse, with the recovery and removal checks of the asynchronous clears counted in. The calibration rows draw 10 fixed mismatch seeds at each corner. pd_current_ua is taken at 85 °C at every corner. raw_offset_mv, dac_step_mv, walk_ns, the recovery times and range_glitch_mv are reported and have no limit. `make crossings` (doc/crossings.md, at commit 0b2ef9c) runs every bench but the model's, in both ranges, calibration, power-down and recovery included, at six points outside these corners: ss and ff at 1.62 V and 85 °C with either resistor corner, and tt at -40 and 85 °C. At these six points every row of the specification holds, and so does every project row but one: the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72 dBΩ), which stays in signoff/pending. The high range's transimpedance with the input dark (72.22 dBΩ there), its 1.5 mA pulse at ss, 1.62 V, 85 °C with resistors low (6.34 ns) and vbp's start at enable (at most 0.007 mV) are met at those points, where the previous core missed them. power_goal_mw, a stretch row, misses at every point. The other points of the supply, temperature and resistor ranges are not run by `make crossings`. In runs at some of them, not kept in the project, the high range failed its own 1.5 mA pulse row at ss and 1.98 V with resistors low, and its transimpedance with 10 µA at tt, 1.62 V, 85 °C with resistors low.
 
 ## Transimpedance and bandwidth
 
@@ -151,7 +151,7 @@ These figures are from `make mismatch` at commit fb7dea1 (doc/mismatch.md, which
 
 ## Calibration procedure
 
-Calibration runs once after power-up, and again whenever the output level must be refreshed. The logic keeps one code for each gain range, because the raw offset differs by range and the DAC's step is halved in the high range. Both codes are held through power-down, so en may toggle between laser shots without a new search.
+The trimmed offset holds at the supply and temperature at which the search ran. The code does not follow either, because the replica copies the first inverter alone and not the trip points of the later stages. In whole-circuit runs not kept in the project, a code found at one end of the supply or temperature range failed the specification's 15 mV limit at the other end, so cal_req must be pulsed after power-up and again after either moves. The logic keeps one code for each gain range, because the raw offset differs by range and the DAC's step is halved in the high range. Both codes are held through power-down, so en may toggle between laser shots without a new search while the supply and the temperature stay put.
 
 1. Apply the supply and run the 50 MHz clock.
 2. Pulse cal_req high. It resets both codes to 16 (zero DAC current) and done to 0 at once, and leaves a request pending. Its release is synchronised to clk, so the searches start only with the clock running.
