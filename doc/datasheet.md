@@ -104,7 +104,7 @@ Every row of the specification holds at the five corners of process, supply and 
 | flow_setup_slack_ns | ≥ 0 | ns | 1.825 | tt | routed logic, OpenSTA |
 | flow_hold_slack_ns | ≥ 0 | ns | 0.1552 | tt | routed logic, OpenSTA |
 
-Rows from the logic's benches and its flow are run once, at the place of tt in the table. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate and reports the worse, with the recovery and removal checks of the asynchronous clears counted in. The calibration rows draw 10 fixed mismatch seeds at each corner. pd_current_ua is taken at 85 °C at every corner. raw_offset_mv, dac_step_mv, walk_ns, the recovery times and range_glitch_mv are reported and have no limit. `make crossings` (doc/crossings.md, at commit 0b2ef9c) runs every bench but the model's, in both ranges, calibration, power-down and recovery included, at six points outside these corners: ss and ff at 1.62 V and 85 °C with either resistor corner, and tt at -40 and 85 °C. At these six points every row of the specification holds, and so does every project row but one: the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72 dBΩ), which stays in signoff/pending. The high range's transimpedance with the input dark (72.22 dBΩ there), its 1.5 mA pulse at ss, 1.62 V, 85 °C with resistors low (6.34 ns) and vbp's start at enable (at most 0.007 mV) are met at those points, where the previous core missed them. power_goal_mw, a stretch row, misses at every point. The other points of the supply, temperature and resistor ranges are not run by `make crossings`. In runs at some of them, not kept in the project, the high range failed its own 1.5 mA pulse row at ss and 1.98 V with resistors low, and its transimpedance with 10 µA at tt, 1.62 V, 85 °C with resistors low.
+Rows from the logic's benches and its flow are run once, at the place of tt in the table. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries with a 5% derate and reports the worse, with the recovery and removal checks of the asynchronous clears counted in. The calibration rows draw 10 fixed mismatch seeds at each corner. pd_current_ua is taken at 85 °C at every corner. raw_offset_mv, dac_step_mv, walk_ns, the recovery times and range_glitch_mv are reported and have no limit. `make crossings` (doc/crossings.md, at commit 0b2ef9c) runs every bench but the model's, in both ranges, calibration, power-down and recovery included, at six points outside these corners: ss and ff at 1.62 V and 85 °C with either resistor corner, and tt at -40 and 85 °C. At these six points every row of the specification holds, and so does every project row but one: the high range's transimpedance with a steady 10 µA input at ff, 1.62 V, 85 °C with resistors low (71.30 dBΩ against 72 dBΩ), which stays in signoff/pending. The high range's transimpedance with the input dark (72.22 dBΩ there), its 1.5 mA pulse at ss, 1.62 V, 85 °C with resistors low (6.34 ns) and vbp's start at enable (at most 0.007 mV) are met at those points, where the previous core missed them. power_goal_mw, a stretch row, misses at every point. The other points of the supply, temperature and resistor ranges are not run by `make crossings`. In runs at some of them, not kept in the project, the high range failed its own 1.5 mA pulse row at ss and 1.98 V with resistors low, and its transimpedance with 10 µA at the tt point given under Operating range.
 
 ## Transimpedance and bandwidth
 
